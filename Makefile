@@ -1,0 +1,41 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG := signoff/laurel_rail.toml
+
+.PHONY: all deps build signoff test pytest clean
+
+all: test
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "missing kit: $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" >&2; exit 1; }
+
+build: deps
+	mkdir -p build/doc
+	$(PYTHON) doc/mirror_sizing.py > build/doc/mirror_sizing.rst
+
+signoff: build
+	signoff run $(CONFIG)
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+test: build pytest
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build
+
+.PHONY: settling-study mirror-table
+settling-study: deps
+	$(PYTHON) doc/settling_study.py > doc/settling_study.rst
+
+mirror-table: deps
+	$(PYTHON) doc/mirror_sizing.py > doc/mirror_sizing.rst

@@ -1,0 +1,27 @@
+laurel-rail input offset of the unity-gain follower
+.include cells/lr_amp.spice
+.include cells/lr_core.spice
+.include benches/reference.spice
+
+.param vdd = 3.3
+.param vicm = {vdd/2}
+
+vdd vdd 0 {vdd}
+emid mid 0 vdd 0 0.5
+xref vdd ibias bench_reference
+
+vin src 0 {vicm}
+rsrc src inp 1k
+
+xdut vdd 0 inp out out ibias lr_amp
+
+rload out mid 5k
+cload out mid 50p
+
+.control
+save v(out) v(inp)
+op
+let vos_mv = (v(out) - v(inp)) * 1e3
+print vos_mv
+.endc
+.end

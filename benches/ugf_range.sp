@@ -1,0 +1,42 @@
+laurel-rail unity-gain frequency over the input common-mode range
+.include cells/lr_amp.spice
+.include cells/lr_core.spice
+.include benches/reference.spice
+
+.param vdd = 3.3
+.csparam vicm_low = 0.2
+.csparam vicm_high = {vdd - 0.2}
+
+vdd vdd 0 {vdd}
+emid mid 0 vdd 0 0.5
+xref vdd ibias bench_reference
+
+vin src 0 {vdd/2}
+rsrc src inp 1k
+
+xdut vdd 0 inp inn out ibias lr_amp
+
+rload out mid 5k
+cload out mid 50p
+
+* loop broken at the inverting input, closed for DC
+lbreak out inn 1t
+cbreak inn drive 1t
+vdrive drive 0 dc 0 ac 1
+
+.control
+save v(out) v(inn)
+let points = 9
+let index = 0
+unset appendwrite
+while index < points
+  let vicm = vicm_low + index * (vicm_high - vicm_low) / (points - 1)
+  alter vin dc = $&vicm
+  ac dec 50 1 1g
+  let loop_gain = -v(out) / v(inn)
+  write ugf_range.raw loop_gain
+  set appendwrite
+  let index = index + 1
+end
+.endc
+.end

@@ -1,0 +1,38 @@
+* lr_bias: bias generator from the 10 uA reference
+.subckt lr_bias vdd vss ibias vbp vbcp vbcn vbn vbtp vbtn vswp vswn
+
+* reference diode at the nmos tail density
+xr ibias ibias vss vss sg13_hv_nmos w=5u l=2u ng=1
+
+* vbp: a diode at the density of the summing sources, 10 uA
+xm1 vbp ibias vss vss sg13_hv_nmos w=5u l=2u ng=1
+xdp vbp vbp vdd vdd sg13_hv_pmos w=30u l=2u ng=4
+
+* vbn: a diode of its own, so the pin's noise and load stay off the nmos sources
+xm2 vbn vbp vdd vdd sg13_hv_pmos w=30u l=2u ng=4
+xdn vbn vbn vss vss sg13_hv_nmos w=5u l=2u ng=1
+
+* tail biases: 10 uA diodes at the tail densities
+xm3 vbtp vbn vss vss sg13_hv_nmos w=5u l=2u ng=1
+xdtp vbtp vbtp vdd vdd sg13_hv_pmos w=13.6u l=2u ng=2
+xm4 vbtn vbp vdd vdd sg13_hv_pmos w=30u l=2u ng=4
+xdtn vbtn vbtn vss vss sg13_hv_nmos w=5u l=2u ng=1
+
+* cascode biases: weak diodes whose vgs is the cascode vgs plus about 0.3 V for the source below it
+xm5 vbcp vbn vss vss sg13_hv_nmos w=5u l=2u ng=1
+xdcp vbcp vbcp vdd vdd sg13_hv_pmos w=9.4u l=2u ng=1
+xm6 vbcn vbp vdd vdd sg13_hv_pmos w=30u l=2u ng=4
+xdcn vbcn vbcn vss vss sg13_hv_nmos w=1.9u l=2u ng=1
+
+* switch references: a threshold plus about 0.45 V, so both pairs overlap at mid-supply at ss_cold and 3.0 V
+xm7 vswp vbn vss vss sg13_hv_nmos w=5u l=2u ng=1
+xdsp vswp vswp vdd vdd sg13_hv_pmos w=4u l=2u ng=1
+xm8 vswn vbp vdd vdd sg13_hv_pmos w=30u l=2u ng=4
+xdsn vswn vswn vss vss sg13_hv_nmos w=2u l=2u ng=1
+
+* wire loads
+xw1 vbp vss cparasitic c=20f
+xw2 vbn vss cparasitic c=20f
+xw3 vbcp vss cparasitic c=20f
+xw4 vbcn vss cparasitic c=20f
+.ends lr_bias

@@ -1,0 +1,16 @@
+* lr_output: common-source output pair with cascoded miller capacitors
+.subckt lr_output vdd vss gp gn out cp cn
+
+* vdsat near 0.15 V at 0.5 mA, so 5 kOhm still leaves gain 0.2 V from a rail
+xmp out gp vdd vdd sg13_hv_pmos w=900u l=0.5u ng=90
+xmn out gn vss vss sg13_hv_nmos w=450u l=0.6u ng=45
+
+* 7 pF each at 1.5 fF/um2, about 11 MHz with gm_in near 1 mS at tt
+xccp out cp cap_cmim w=68.3u l=68.3u
+xccn out cn cap_cmim w=68.3u l=68.3u
+
+* wire loads
+xw1 out vss cparasitic c=50f
+xw2 gp vss cparasitic c=20f
+xw3 gn vss cparasitic c=20f
+.ends lr_output

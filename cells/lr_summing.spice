@@ -1,0 +1,38 @@
+* lr_summing: folded-cascode summing circuit
+.subckt lr_summing vdd vss dnl dnr dpl dpr ncopy fl_top fl_bot gp gn cp cn vbp vbcp vbcn vbn
+
+* the right fold nodes are cp and cn, which lr_core joins to dnr and dpr
+* vbn is not used in this circuit
+
+* fixed top sources: i_b0 of 30 uA, 0.25 V overdrive at tt to stay under 0.31 V at ff_hot, 180 um2 for 0.44 %
+xtl dnl vbp vdd vdd sg13_hv_pmos w=90u l=2u ng=10
+xtr cp vbp vdd vdd sg13_hv_pmos w=90u l=2u ng=10
+
+* half the nmos pair current from ncopy: up to 50 uA, sized wider than xtl to keep its vdsat in budget
+xkd ncopy ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=15
+xkl dnl ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=15
+xkr cp ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=15
+
+* pmos cascodes: 30 uA at about 0.12 V overdrive, short for a high fold pole
+xpcl fl_top vbcp dnl vdd sg13_hv_pmos w=60u l=0.5u ng=6
+xpcr gp vbcp cp vdd sg13_hv_pmos w=60u l=0.5u ng=6
+
+* nmos cascodes: 30 uA at about 0.12 V overdrive, 0.6 um for gate voltages up to vdd
+xncl fl_bot vbcn dpl vss sg13_hv_nmos w=30u l=0.6u ng=4
+xncr gn vbcn cn vss sg13_hv_nmos w=30u l=0.6u ng=4
+
+* bottom mirror: up to 86 uA near vss, 180 um2 and 2 um hold it to 0.67 % and 0.64 mV at the input
+xbl dpl fl_bot vss vss sg13_hv_nmos w=90u l=2u ng=10
+xbr cn fl_bot vss vss sg13_hv_nmos w=90u l=2u ng=10
+
+* wire loads
+xw1 dnl vss cparasitic c=20f
+xw2 cp vss cparasitic c=20f
+xw3 dpl vss cparasitic c=20f
+xw4 cn vss cparasitic c=20f
+xw5 fl_top vss cparasitic c=20f
+xw6 fl_bot vss cparasitic c=20f
+xw7 gp vss cparasitic c=30f
+xw8 gn vss cparasitic c=30f
+xw9 ncopy vss cparasitic c=20f
+.ends lr_summing

@@ -1,0 +1,13 @@
+Supply ramp stopped at the reference pin
+========================================
+
+Symptom
+  A supply-ramp transient stopped at 0.87 us with 'timestep too small' at the node ibias.
+
+Cause
+  The bench's reference source was a behavioural current with a max() in its expression and no capacitance at
+  the pin, so its derivative jumped while the reference diode was still off.
+
+Fix
+  The bench source got a smooth expression and a small capacitance at the pin, as a real reference source has.
+  No change was needed in lr_bias.

@@ -1,0 +1,12 @@
+# Test cases
+
+The deck `rc_lowpass.cir` is an RC low-pass of 1 kOhm and 1 nF, driven by a 1 V step at 1 us with a 1 ns rise time. The reader tests compare the raw files it writes with the closed-form response of this circuit.
+
+The raw files are waveforms, so none is committed. The `cases` fixture in `tests/conftest.py` runs ngspice 45 in batch mode on the deck once for each test session and reads the files it writes.
+
+| File | Format | Plots |
+|------|--------|-------|
+| rc_ac.raw | binary | AC sweep, v(out) and i(v1) |
+| rc_tran.raw | binary | transient, v(in) and v(out) |
+| rc_ascii.raw | ascii | the AC plot, then the transient plot |
+| rc_pair.raw | binary | AC sweep with 1 kOhm, then with 2 kOhm |
