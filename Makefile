@@ -15,7 +15,8 @@ deps:
 
 build: deps
 	mkdir -p build/doc
-	$(PYTHON) doc/mirror_sizing.py > build/doc/mirror_sizing.rst
+	$(PYTHON) doc/mirror_sizing.py > build/doc/mirror_sizing.rst.part
+	mv build/doc/mirror_sizing.rst.part build/doc/mirror_sizing.rst
 
 signoff: build
 	signoff run $(CONFIG)
@@ -24,6 +25,8 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 test: build pytest
+	@echo "open items, signoff/pending:"
+	@grep -v '^#' signoff/pending
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -35,7 +38,9 @@ clean:
 
 .PHONY: settling-study mirror-table
 settling-study: deps
-	$(PYTHON) doc/settling_study.py > doc/settling_study.rst
+	mkdir -p build/doc
+	$(PYTHON) doc/settling_study.py > build/doc/settling_study.rst
+	cp build/doc/settling_study.rst doc/settling_study.rst
 
-mirror-table: deps
-	$(PYTHON) doc/mirror_sizing.py > doc/mirror_sizing.rst
+mirror-table: build
+	cp build/doc/mirror_sizing.rst doc/mirror_sizing.rst

@@ -28,6 +28,11 @@ def main():
     print(f"pm_deg = {figures['pm_deg']:.5g}")
     print(f"pole_ratio = {pole / ugf:.5g}")
 
+    # a two-pole loop never reaches -180 deg; the amplifier always does within the sweep, and a row on a
+    # missing figure fails
+    if figures["gain_margin_db"] is not None:
+        print(f"gain_margin_db = {figures['gain_margin_db']:.5g}")
+
 
 if __name__ == "__main__":
     main()

@@ -24,15 +24,21 @@ lbreak out inn 1t
 cbreak inn drive 1t
 vdrive drive 0 dc 0 ac 1
 
+* at ss_cold a few operating points inside the pair hand-overs fail gmin and source stepping and
+* come back as a dead state; 100 GOhm from every node to ground lets them converge
+.option rshunt=1e11
+
 .control
 save v(out) v(inn)
-let points = 9
+
+* 57 points, so each pair hand-over, about 0.2 V wide, holds several
+let points = 57
 let index = 0
 unset appendwrite
 while index < points
   let vicm = vicm_low + index * (vicm_high - vicm_low) / (points - 1)
   alter vin dc = $&vicm
-  ac dec 50 1 1g
+  ac dec 40 10k 100meg
   let loop_gain = -v(out) / v(inn)
   write ugf_range.raw loop_gain
   set appendwrite

@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import loop, pick, rawfile  # noqa: E402
 
-POINTS = 9
+POINTS = 57
 
 
 def main():

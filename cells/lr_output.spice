@@ -5,9 +5,9 @@
 xmp out gp vdd vdd sg13_hv_pmos w=900u l=0.5u ng=90
 xmn out gn vss vss sg13_hv_nmos w=450u l=0.6u ng=45
 
-* 7 pF each at 1.5 fF/um2, about 11 MHz with gm_in near 1 mS at tt
-xccp out cp cap_cmim w=68.3u l=68.3u
-xccn out cn cap_cmim w=68.3u l=68.3u
+* 6.25 pF each at 1.5 fF/um2: midway between the settling jumps of the slow corners, see the settling study
+xccp out cp cap_cmim w=64.55u l=64.55u
+xccn out cn cap_cmim w=64.55u l=64.55u
 
 * wire loads
 xw1 out vss cparasitic c=50f

@@ -13,15 +13,16 @@ xkd ncopy ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=15
 xkl dnl ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=15
 xkr cp ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=15
 
-* pmos cascodes: 30 uA at about 0.12 V overdrive, short for a high fold pole
-xpcl fl_top vbcp dnl vdd sg13_hv_pmos w=60u l=0.5u ng=6
-xpcr gp vbcp cp vdd sg13_hv_pmos w=60u l=0.5u ng=6
+* pmos cascodes: wide and short, so their gm keeps the pole at cp well above the miller loop through gp
+xpcl fl_top vbcp dnl vdd sg13_hv_pmos w=240u l=0.4u ng=24
+xpcr gp vbcp cp vdd sg13_hv_pmos w=240u l=0.4u ng=24
 
-* nmos cascodes: 30 uA at about 0.12 V overdrive, 0.6 um for gate voltages up to vdd
-xncl fl_bot vbcn dpl vss sg13_hv_nmos w=30u l=0.6u ng=4
-xncr gn vbcn cn vss sg13_hv_nmos w=30u l=0.6u ng=4
+* nmos cascodes: 30 uA in weak inversion, wide and short because cn carries the pmos pair drains,
+* and a slow pole there rings with the miller loop through gn (1 dB of gain margin at 30 um wide)
+xncl fl_bot vbcn dpl vss sg13_hv_nmos w=240u l=0.45u ng=24
+xncr gn vbcn cn vss sg13_hv_nmos w=240u l=0.45u ng=24
 
-* bottom mirror: up to 86 uA near vss, 180 um2 and 2 um hold it to 0.67 % and 0.64 mV at the input
+* bottom mirror: up to 89 uA near vss, 180 um2 at 2 um hold it to 0.67 %, 0.63 mV at the input
 xbl dpl fl_bot vss vss sg13_hv_nmos w=90u l=2u ng=10
 xbr cn fl_bot vss vss sg13_hv_nmos w=90u l=2u ng=10
 

@@ -23,7 +23,7 @@ MIRRORS = [
     ("copy diode to copy", "xsum", "xkd", "xkl", "pmos", "branch current"),
     ("tail copy", "xin", "xtn", "xkt", "nmos", "branch current"),
     ("boost copy", "xin", "xmpb", "xkb", "nmos", "branch current"),
-    ("switch copy", "xin", "xmsb", "xks", "pmos", "branch current"),
+    ("switch copy", "xin", "xmsd", "xks", "pmos", "branch current"),
     ("pmos output to replica", "xout", "xmp", "xab.xsp1", "pmos", "Iq"),
     ("pmos control to replica", "xab", "xcp", "xsp2", "pmos", "Iq"),
     ("nmos output to replica", "xout", "xmn", "xab.xsn1", "nmos", "Iq"),
@@ -117,18 +117,24 @@ def main():
         offset = f"{share * 1e6:.0f}" if moves == "offset" else "-"
         out.append(row.format(label_mirror, sizes[0], sizes[1], current * 1e6, veff, parts[0] * 100,
                               parts[1] * 100, parts[2] * 100, parts[3] * 100, offset, moves))
-    out += [rule, "", "Sizes are W/L in um. The input pairs add their own threshold mismatch, sqrt(2) A_VT / sqrt(W L),",
-            "and the predicted offset sigma at each common mode is the root sum of squares of the pairs that carry",
-            "current and every offset share above at that common mode:", ""]
+    out += [rule, "", "Sizes are W/L in um. Each input pair adds its own offset, sqrt(2) A_VT / sqrt(W L) in threshold",
+            "and Veff / 2 times its current-factor and length terms, weighted by its share of gm_in. The length",
+            "term of the 0.5 um PMOS pairs (3 nm a device) is as large as their threshold term. The predicted",
+            "offset sigma at each common mode is the root sum of squares of the pairs and of every offset share",
+            "above at that common mode:", ""]
     out += ["=============  ====================", "common mode    predicted sigma, mV", "=============  ===================="]
     for label, values in ops.items():
         pairs = 0.0
         gm_in = sum(values[(f"xdut.xcore.xin.{n}", "gm")] for n in ("xn2", "xnb2", "xp2", "xpb2"))
         for _, block, first, second, kind in PAIRS:
             a, b = f"xdut.xcore.{block}.{first}", f"xdut.xcore.{block}.{second}"
-            area = values[(a, "w")] * values[(a, "l")] * 1e12
+            width, length = values[(a, "w")], values[(a, "l")]
+            area = width * length * 1e12
             weight = values[(b, "gm")] / gm_in
-            pairs += (weight * math.sqrt(2) * A_VT[kind] / math.sqrt(area)) ** 2
+            veff = 2 * abs(values[(b, "ids")]) / values[(b, "gm")]
+            threshold = 2 * A_VT[kind] ** 2 / area
+            factor = 2 * A_BETA[kind] ** 2 / area + 2 * (SIGMA_L / length) ** 2
+            pairs += weight ** 2 * (threshold + (veff / 2) ** 2 * factor)
         out.append(f"{label:<13}  {math.sqrt(pairs + totals[label]) * 1e3:>20.2f}")
     out += ["=============  ====================", ""]
     print("\n".join(out))

@@ -13,15 +13,16 @@ from pathlib import Path
 
 import kit
 
-CAPACITORS_PF = (4, 4.5, 5, 5.5, 6, 6.5, 7, 7.5, 8, 8.5, 9, 10, 11)
-DRAWN_PF = 7.0
+CAPACITORS_PF = (4, 4.5, 5, 5.25, 5.5, 5.75, 6, 6.25, 6.5, 6.75, 7, 7.25, 7.5, 7.75, 8, 9, 10, 11)
+DRAWN_PF = 6.25
 FIGURES = ("rise", "fall", "ugf", "pm", "f135")
 
 
 def output_cell(folder, cc_pf):
     side = (cc_pf * 1e-12 / 1.5e-3) ** 0.5 * 1e6
     text = (kit.ROOT / "cells/lr_output.spice").read_text()
-    text, count = re.subn(r"w=68\.3u l=68\.3u", f"w={side:.3f}u l={side:.3f}u", text)
+    text, count = re.subn(r"^(xcc[pn] out c[pn] cap_cmim) w=\S+ l=\S+$", rf"\1 w={side:.3f}u l={side:.3f}u", text,
+                          flags=re.M)
     if count != 2:
         sys.exit("settling_study: the Miller capacitors of lr_output were not found")
     path = Path(folder) / f"lr_output_{cc_pf}.spice"

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from closed_form import two_pole_ugf_pm
 from measure import MeasureError
 from measure.loop import loop_figures, phase_frequency
 
@@ -15,16 +16,6 @@ def two_pole(freq, gain, pole1, pole2):
 
 def three_pole(freq, gain, pole1, pole2, pole3):
     return two_pole(freq, gain, pole1, pole2) / (1 + 1j * freq / pole3)
-
-
-def two_pole_ugf_pm(gain, pole1, pole2):
-    # |T|^2 = 1 is a quadratic in f^2
-    a = 1 / (pole1 * pole2) ** 2
-    b = 1 / pole1**2 + 1 / pole2**2
-    c = 1 - gain**2
-    ugf = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    pm = 180 - math.degrees(math.atan(ugf / pole1) + math.atan(ugf / pole2))
-    return ugf, pm
 
 
 @pytest.mark.parametrize(

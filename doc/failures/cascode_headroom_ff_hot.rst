@@ -5,6 +5,7 @@ Symptom
   With the first bias, the left PMOS cascode (xpcl) of the summing circuit had VDS - VDSAT of -0.8 mV at ff_hot
   with the input at 0.2 V, and the pair-current copies (xkl, xkr) and the bottom mirror (xbl, xbr) had under 30 mV
   where they carry their rail currents. Open-loop gain at that point was 81 dB.
+  Figures in this note come from development runs of the schematic, which are not kept.
 
 Cause
   The cascode gate bias (vbcp) left about 0.3 V across the top sources. At 125 C on the fast corner the output

@@ -4,6 +4,7 @@ Output quiescent current high at tt
 Symptom
   The first class-AB stacks gave 475 uA of output quiescent current at tt with the input at mid-supply, against
   the intended 400 uA.
+  Figures in this note come from development runs of the schematic, which are not kept.
 
 Cause
   The replicas were scaled from the output devices by the ratio of the currents alone (1/40 at 10 uA of stack

@@ -3,6 +3,7 @@ Supply ramp stopped at the reference pin
 
 Symptom
   A supply-ramp transient stopped at 0.87 us with 'timestep too small' at the node ibias.
+  Figures in this note come from development runs of the schematic, which are not kept.
 
 Cause
   The bench's reference source was a behavioural current with a max() in its expression and no capacitance at

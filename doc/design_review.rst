@@ -1,0 +1,179 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
+A second reading of the plan added two cases (C1, C2), and the first transistor cut changed the input stage,
+which got a review of its own (A1 onwards). Each fault below names the run or test that covers it. Figures
+quoted here come from the schematic in the sign-off run named in README.md unless a row says otherwise.
+
+Faults of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R1
+     - The summing-circuit noise term was a factor of sqrt(2) low. At ss_hot with 540 uS of gm_in the summing
+       devices alone gave 15.5 nV/rtHz and the total 19.2 nV/rtHz.
+     - blocks input_noise
+     - Each top source is a fixed 30 uA (I_b0) plus a copy of half the NMOS pair current, so the summing devices
+       carry about 55 uA at mid-supply with 0.25 V of overdrive.
+     - input_noise at every corner. The noise bench prints the pairs' and the summing circuit's shares. Exists.
+   * - R2
+     - gm_in at ss_hot was taken as 540 uS for noise and 481 uS for UGF, while 50 uA tails give about 465 uS.
+     - blocks input_noise
+     - Tails of 50 uA into pairs sized for gm/ID near 15 at 125 C, and one gm_in per corner.
+     - input_noise and unity_gain_frequency at ss_hot. The loop bench prints gm_in. Exists.
+   * - R3
+     - The two current switches could feed each other through their mirrors, a loop gain of 9 that latches
+       with both switches on below about 2.2 V (power-up or a dip at ss_cold).
+     - can kill every row
+     - Each switch diverts only its own pair's fixed tail. The boost current feeds a separate boost pair, so no
+       switch ever carries a boost current (see A1).
+     - start_up (power_up bench) at every corner, and supply_current from the end of a supply ramp. Exists.
+   * - R4
+     - A branch-current copy that ignored the NMOS switch raised the branch current by 26 % at 0.2 V, which
+       lowered Iq to about 280 uA.
+     - loses margin
+     - ncopy carries the NMOS pair's own current: its tail, plus its boost, less what its own switch diverts.
+     - classab_current_flatness (project row, at most 10 %) from the track bench at every corner. Exists.
+   * - R5
+     - The offset budget held only at mid-supply. Near a rail one pair works alone and the mirrors carry their
+       rail currents, about 1.9 mV.
+     - can block offset_sigma
+     - The pairs are sized alone for 0.9 mV (120 um2 NMOS, 80 um2 PMOS) and every mirror of the summing and
+       class-AB paths is sized from the first-order relation with the kit's length term.
+     - offset_sigma at all three common modes, and doc/mirror_sizing.rst with the relation's prediction.
+       Exists. The prediction beside the runs in a datasheet comes later.
+   * - R6
+     - Overdrive was stated at tt. At ff_hot 0.3 V of source overdrive becomes 0.38 V, above the 0.31 V that the
+       output-gate headroom allows.
+     - blocks open_loop_gain at ff_hot
+     - Sources at 0.25 V and cascodes near 0.12 V at tt, with the cascode biases set for the hot fast corner.
+     - summing_headroom (project row, VDS - VDSAT of at least 0 mV) from the headroom bench at every corner
+       and common mode, and open_loop_gain at ff_hot. Exists.
+   * - R7
+     - The four corners miss the worst cases: ss at 125 C and 3.0 V with fast capacitors (pole ratio 2.0), and
+       ss at 125 C and 3.6 V (output saturation 24 mV from the edge at vdd - 0.2 V).
+     - a row can fail unseen
+     - The named crossings run once before the corners close, and a miss becomes a corner and row.
+     - Not run yet. Listed in signoff/pending as crossings.
+   * - R8
+     - The model's settling row depends on what a mid-supply model leaves out. At ss_cold the step crosses from
+       one pair to the other, and near pole ratios of 2.2 and 3.3 the settling time jumps.
+     - can fail model_settling
+     - The model carries gm_in against the common mode, taken from the input block at each corner. The loop
+       bench prints the pole ratio.
+     - model_settling comes with the model and is listed in signoff/pending.
+   * - R9
+     - CPU time was counted without the faults and an analog configuration.
+     - loses CI margin
+     - Transients stop 2 us after the last edge, and benches save only what they measure.
+     - .ci/run prints its own time, which README.md keeps. Exists.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - C1
+     - No row held the output quiescent current itself. iq_spread divides each sample by its own typical value,
+       so a wrong replica ratio could double Iq with every binding row still met.
+     - loses margin unseen
+     - quiescent_current holds Iq between 320 uA and 480 uA at tt, and quiescent_current_corners prints it at
+       every corner.
+     - quiescent bench. The planted fault replica_half_width (replicas at half width, Iq near 790 uA) must fail
+       quiescent_current. Exists.
+   * - C2
+     - The settling-jump ratios of 2.2 and 3.3 came from a linear two-pole response. With the follower slewing
+       most of the 1 V step, the jumps move.
+     - can fail model_settling
+     - doc/settling_study.rst sweeps both Miller capacitors from 4 pF to 11 pF at every corner with slewing and
+       every pole of the schematic. At the slow corners the falling edge jumps by 10 % to 17 % between 5 pF and
+       5.5 pF and between 7.25 pF and 7.75 pF (pole ratios near 2.6 to 3.0 and 4.3 to 4.6). The capacitors are
+       drawn at 6.25 pF, midway, so a 10 % spread each way stays clear of both jumps at every corner and moves
+       the worse edge smoothly, by at most 9 %, as the unity-gain frequency does.
+     - make settling-study, outside CI. The model's agreement comes with the model and is listed in
+       signoff/pending.
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut changed the plan's input stage. The plan fed each boost current into the other pair's tail
+node. The cells split each pair into a main pair, fed only by its fixed 50 uA tail and diverted only by its own
+switch, and an equal boost pair with its own source node, fed only by the mirror of the other switch. No switch
+can then carry a boost current, which is the plan's R3 rule made structural. ncopy carries half the NMOS pair
+current. A reviewer who had no part in the design worked the change through with simulations of the schematic.
+A1 predates the change and was found while checking it. The other cases follow from the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - A1
+     - A lightly damped resonance near 50 MHz in the Miller loop through the NMOS output gate (gn) and the
+       NMOS cascode source (cn), which also carries the PMOS pair drains. At 0.2 V the gain margin was 0.78 dB
+       at ss_cold and 1.4 dB at tt while the phase margin read 87 degrees, and 200 fF more at gn made a 10 mV
+       step oscillate. The phase_margin row cannot see it.
+     - blocks a row after extraction
+     - The cascodes are 240 um wide at 0.45 um (NMOS) and 0.4 um (PMOS), so the poles at cn and cp lie well
+       above the inner Miller loop, and the cascode biases were re-centred for the hot fast corner.
+     - loop_gain_margin (project row, at least 6 dB at every corner and three common modes) from the loop
+       bench. Exists. A development run with 200 fF added at each output gate kept 6.5 dB.
+   * - A2
+     - Equal boost pairs fed 1:1 give twice the own pair's gm at each rail, 911 uS near vss against 1111 uS
+       near vdd at tt, and each hand-over adds a bump of 5 % to 10 %. ugf_flatness read 21 % to 22 % on a
+       50 mV grid.
+     - loses margin on a stretch row
+     - The boost mirrors are 1.1:1 into the PMOS boost pair and 0.9:1 into the NMOS boost pair, set from
+       simulated gm.
+     - ugf_flatness (stretch) from the ugf_range bench. Exists.
+   * - A3
+     - The ugf_range bench used nine common modes, 0.33 V to 0.4 V apart, and missed the hand-over bumps,
+       which are 0.15 V to 0.25 V wide (12.6 % printed against 21.3 % at ss_cold).
+     - under-reports a figure
+     - 57 common modes, 46 mV to 61 mV apart. Four of them failed the operating point at ss_cold and came back
+       as a dead loop, which the measure rejected, so the bench adds 100 GOhm from every node to ground.
+     - ugf_range bench. Exists.
+   * - A4
+     - The mirror-sizing prediction of the offset was low (0.83 mV at 0.2 V against 1.03 mV in 50 samples and
+       1.20 mV in 200). The kit's 3 nm length sigma on the 0.5 um PMOS pairs gives about 0.55 mV, as large as
+       their threshold term.
+     - cosmetic, offset_sigma is met
+     - The prediction now carries each pair's current-factor and length terms. Longer PMOS pairs (1 um at twice
+       the width) would halve the length term and were not taken, because offset_sigma holds with margin.
+     - doc/mirror_sizing.rst beside offset_sigma. The prediction is still below the runs at 0.2 V, and the
+       datasheet that prints both comes later.
+   * - A5
+     - gm_in no longer matches the plan's table: near vdd the cells give 1111 uS at tt (plan 800 to 920 uS) and
+       862 uS at ss_hot (plan 650 to 750 uS), with hand-over peaks up to 1282 uS at ss_cold.
+     - cosmetic
+     - The loop bench prints gm_in at every corner and common mode, and the model takes gm_in against the common
+       mode from the input block.
+     - loop bench. The model comes later.
+
+Cases that held in that review: no switch loop exists, and a supply ramp with a dip to 2.0 V recovers to within
+0.02 mV at tt, ss_cold, ss_hot, ff_hot and ss_cold at 3.6 V, with both switches conducting at 2.0 V at ss_cold.
+Every summing device and tail stays in saturation. The copy reads 2.0 uA to 3.2 uA where the NMOS pair carries
+nothing, and the branch current stays within 9 % over the input range. The boost pairs add 0.53 mV (PMOS, 0.2 V)
+and 0.44 mV (NMOS, vdd - 0.2 V) of offset sigma. Noise at ss_hot is 13.1 nV/rtHz. A 10 kOhm source keeps the phase
+margin above 62 degrees. The review did not cover the model, iq_spread, extraction, slew or the skewed process
+corners.
