@@ -86,7 +86,9 @@ def main():
            "Each mirror is sized from the first-order relation",
            "(sigma dI/I)^2 = 4 sigma_VT^2 / Veff^2 + sigma_beta^2 + (3 nm x sqrt(1/L1^2 + 1/L2^2))^2,",
            "with sigma_VT^2 = A_VT^2 (1/A1 + 1/A2) and sigma_beta^2 = A_beta^2 (1/A1 + 1/A2) for two gate areas,",
-           "which is the pair form of the relation in the lecture on mismatch and speed extended to unequal devices.",
+           "which is the current-mirror relation of N. Krishnapura, Analog Integrated Circuit Design, Lecture 23:",
+           "MOS Transistors, Mismatch and Speed (IIT Madras), part Mismatch in a current mirror, extended to unequal",
+           "devices and by the kit's length term.",
            "Veff is the effective overdrive 2 I / gm, equal to VGS - VT in strong inversion and finite in weak inversion.",
            "A_VT is 7 mV um (NMOS) and 4.5 mV um (PMOS), A_beta 0.5 % um and 0.4 % um.",
            "An offset share is sigma dI/I x I / gm_in, taken where the mirror carries its largest current.", ""]

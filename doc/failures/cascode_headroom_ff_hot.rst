@@ -17,4 +17,5 @@ Fix
   vbcp was raised by about 40 mV (xdcp from 7.6 um to 8.6 um), vbcn by about 40 mV (xdcn from 2.2 um to 1.9 um),
   the copies were widened from 75 um to 110 um and the bottom mirror from 62 um to 90 um. The smallest summing
   margin in the development runs then became 22 mV (xpcl, ff_hot, 0.2 V) and the gain 84.6 dB there. The
-  headroom bench now prints this margin at every corner and common mode.
+  headroom bench now prints this margin at every corner and common mode. The wider cascodes of the Miller loop
+  fix moved these sizes and biases again (miller_loop_resonance.rst).

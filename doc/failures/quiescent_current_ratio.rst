@@ -12,6 +12,7 @@ Cause
   replicas sit at different drain voltages, so the translinear loop settles above the ratio's value.
 
 Fix
-  The replicas were widened to 1/33 of the output devices (xsp1 21 um, xsn1 10.5 um), which gave 411 uA at tt.
+  The replicas were widened to 1/33 of the output devices (then xsp1 21 um and xsn1 10.5 um beside 700 um and
+  350 um output devices), which gave 411 uA at tt. The ratio has stayed at 1/33 since.
   A project row holds the output quiescent current between 320 uA and 480 uA at tt, and a stretch row prints it at
   every corner.
