@@ -18,7 +18,8 @@ xdtp vbtp vbtp vdd vdd sg13_hv_pmos w=13.6u l=2u ng=2
 xm4 vbtn vbp vdd vdd sg13_hv_pmos w=30u l=2u ng=4
 xdtn vbtn vbtn vss vss sg13_hv_nmos w=5u l=2u ng=1
 
-* cascode biases: weak diodes whose vgs is the cascode vgs plus about 0.3 V for the source below it
+* cascode biases: 10 uA diodes whose vgs is the cascode vgs plus 0.25 V to 0.3 V at tt, the drain voltage
+* left for the source below; sized for the hot fast corner, where the cascodes run out first
 xm5 vbcp vbn vss vss sg13_hv_nmos w=5u l=2u ng=1
 xdcp vbcp vbcp vdd vdd sg13_hv_pmos w=16.5u l=2u ng=1
 xm6 vbcn vbp vdd vdd sg13_hv_pmos w=30u l=2u ng=4

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
 A second reading of the plan added two cases (C1, C2), and the first transistor cut changed the input stage,
-which got a review of its own (A1 onwards). Each fault below names the run or test that covers it. Figures
-quoted here come from the schematic in the sign-off run named in README.md unless a row says otherwise.
+which got a review of its own (A1 onwards). Each fault below names the run or test that covers it. The figures
+in the failing cases of R1 to R9 are the plan reviewers' hand calculations, those of C1 and A1 to A5 come from
+development runs of the schematic, which are not kept, and every current figure of the design is in the results
+table of README.md, which names its run.
 
 Faults of the plan
 ------------------

@@ -6,8 +6,8 @@ interface and runs from one supply of 3.0 V to 3.6 V over -40 C to 125 C. Its he
 noise density of at most 18 nV/rtHz at 100 kHz.
 
 An NMOS and a PMOS pair work side by side at the input. Each pair has a fixed 50 uA tail, and a current switch
-hands that tail to a boost pair on the other side when the common mode nears a rail, so gm_in stays near
-1 mS from 0.2 V to vdd - 0.2 V. A folded-cascode summing circuit adds the drain currents and drives the gates of
+hands that tail to a boost pair on the other side when the common mode nears a rail, so the input
+transconductance changes little from 0.2 V to vdd - 0.2 V (the ugf_flatness row below). A folded-cascode summing circuit adds the drain currents and drives the gates of
 a common-source output pair, whose quiescent current of about 400 uA is held by a floating class-AB control.
 Two cascoded Miller capacitors of 6.25 pF compensate the loop. A bias generator derives every bias from a 10 uA
 reference current.
