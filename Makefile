@@ -1,8 +1,9 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/laurel_rail.toml
 
-.PHONY: all deps build signoff test pytest clean
+.PHONY: all deps build gds signoff test pytest clean
 
 all: test
 
@@ -32,6 +33,10 @@ test: build pytest
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+gds: deps
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/lr_core.py build/gds
 
 clean:
 	rm -rf build

@@ -3,20 +3,20 @@
 
 * control between the output gates: 15 uA each of the 30 uA branch at rest
 xcp gn vabp gp vdd sg13_hv_pmos w=20u l=1u ng=2
-xcn gp vabn gn vss sg13_hv_nmos w=8u l=1u ng=1
+xcn gp vabn gn vss sg13_hv_nmos w=8u l=1u ng=2
 
 * floating source in the left branch: a copy of the control, so both branches sit at the same voltages
 xfp fl_bot vabp fl_top vdd sg13_hv_pmos w=20u l=1u ng=2
-xfn fl_top vabn fl_bot vss sg13_hv_nmos w=8u l=1u ng=1
+xfn fl_top vabn fl_bot vss sg13_hv_nmos w=8u l=1u ng=2
 
 * pmos stack at 10 uA: xmp over 33 for 330 uA and control over 1.5 for 15 uA, which sets iq near 400 uA
 xsp1 vs1 vs1 vdd vdd sg13_hv_pmos w=27u l=0.5u ng=2
-xsp2 vabp vabp vs1 vdd sg13_hv_pmos w=13.33u l=1u ng=2
-xsbn vabp vbn vss vss sg13_hv_nmos w=5u l=2u ng=1
+xsp2 vabp vabp vs1 vdd sg13_hv_pmos w=13.34u l=1u ng=2
+xsbn vabp vbn vss vss sg13_hv_nmos w=5u l=2u ng=2
 
 * nmos stack at 10 uA: xmn over 33 and control over 1.5
-xsn1 vs2 vs2 vss vss sg13_hv_nmos w=13.5u l=0.6u ng=1
-xsn2 vabn vabn vs2 vss sg13_hv_nmos w=5.33u l=1u ng=1
+xsn1 vs2 vs2 vss vss sg13_hv_nmos w=13.5u l=0.6u ng=2
+xsn2 vabn vabn vs2 vss sg13_hv_nmos w=5.34u l=1u ng=2
 xsbp vabn vbp vdd vdd sg13_hv_pmos w=30u l=2u ng=4
 
 * wire loads

@@ -25,17 +25,17 @@ xtp sp vbtp vdd vdd sg13_hv_pmos w=68u l=2u ng=8
 xswn swn vswn sn vss sg13_hv_nmos w=120u l=1u ng=12
 xswp swp vswp sp sp sg13_hv_pmos w=160u l=0.5u ng=16
 
-* nmos switch current into the pmos boost tail, 1.1:1 to lift the low pmos gm near vss
+* nmos switch current into the pmos boost tail, 1:1 (1.1:1 left the ugf plateau near vss 12 % above the one near vdd at ff_cold)
 xmsd swn swn vdd vdd sg13_hv_pmos w=68u l=2u ng=8
-xmsb spb swn vdd vdd sg13_hv_pmos w=75u l=2u ng=8
+xmsb spb swn vdd vdd sg13_hv_pmos w=68u l=2u ng=8
 
-* pmos switch current into the nmos boost tail, 0.9:1 because the nmos pair has the higher gm
+* pmos switch current into the nmos boost tail, 1:1, so both rail plateaus sit within 6 % of mid-supply
 xmpd swp swp vss vss sg13_hv_nmos w=25u l=2u ng=4
-xmpb snb swp vss vss sg13_hv_nmos w=22.5u l=2u ng=4
+xmpb snb swp vss vss sg13_hv_nmos w=25u l=2u ng=4
 
 * half the nmos pair current into ncopy: half tail, plus half boost, less half own switch
 xkt ncopy vbtn vss vss sg13_hv_nmos w=12.5u l=2u ng=2
-xkb ncopy swp vss vss sg13_hv_nmos w=11.25u l=2u ng=2
+xkb ncopy swp vss vss sg13_hv_nmos w=12.5u l=2u ng=2
 xks ncopy swn vdd vdd sg13_hv_pmos w=34u l=2u ng=4
 
 * wire loads

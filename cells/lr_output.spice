@@ -3,7 +3,7 @@
 
 * vdsat near 0.15 V at 0.5 mA, so 5 kOhm still leaves gain 0.2 V from a rail
 xmp out gp vdd vdd sg13_hv_pmos w=900u l=0.5u ng=90
-xmn out gn vss vss sg13_hv_nmos w=450u l=0.6u ng=45
+xmn out gn vss vss sg13_hv_nmos w=450u l=0.6u ng=50
 
 * 6.25 pF each at 1.5 fF/um2: midway between the settling jumps of the slow corners, see the settling study
 xccp out cp cap_cmim w=64.55u l=64.55u

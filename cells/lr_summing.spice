@@ -1,36 +1,33 @@
 * lr_summing: folded-cascode summing circuit
-.subckt lr_summing vdd vss dnl dnr dpl dpr ncopy fl_top fl_bot gp gn cp cn vbp vbcp vbcn vbn
-
-* the right fold nodes are cp and cn, which lr_core joins to dnr and dpr
-* vbn is not used in this circuit
+.subckt lr_summing vdd vss dnl dnr dpl dpr ncopy fl_top fl_bot gp gn vbp vbcp vbcn
 
 * fixed top sources: i_b0 of 30 uA, 0.25 V overdrive at tt to stay under 0.31 V at ff_hot, 180 um2 for 0.44 %
 xtl dnl vbp vdd vdd sg13_hv_pmos w=90u l=2u ng=10
-xtr cp vbp vdd vdd sg13_hv_pmos w=90u l=2u ng=10
+xtr dnr vbp vdd vdd sg13_hv_pmos w=90u l=2u ng=10
 
 * half the nmos pair current from ncopy: up to 50 uA, sized wider than xtl to keep its vdsat in budget
-xkd ncopy ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=15
-xkl dnl ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=15
-xkr cp ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=15
+xkd ncopy ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=10
+xkl dnl ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=10
+xkr dnr ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=10
 
-* pmos cascodes: wide and short, so their gm keeps the pole at cp well above the miller loop through gp
+* pmos cascodes: wide and short, so their gm keeps the pole at dnr well above the miller loop through gp
 xpcl fl_top vbcp dnl vdd sg13_hv_pmos w=240u l=0.4u ng=24
-xpcr gp vbcp cp vdd sg13_hv_pmos w=240u l=0.4u ng=24
+xpcr gp vbcp dnr vdd sg13_hv_pmos w=240u l=0.4u ng=24
 
-* nmos cascodes: 30 uA in weak inversion, wide and short because cn carries the pmos pair drains,
+* nmos cascodes: 30 uA in weak inversion, wide and short because dpr carries the pmos pair drains,
 * and a slow pole there rings with the miller loop through gn (1 dB of gain margin at 30 um wide)
 xncl fl_bot vbcn dpl vss sg13_hv_nmos w=240u l=0.45u ng=24
-xncr gn vbcn cn vss sg13_hv_nmos w=240u l=0.45u ng=24
+xncr gn vbcn dpr vss sg13_hv_nmos w=240u l=0.45u ng=24
 
 * bottom mirror: up to 89 uA near vss, 180 um2 at 2 um hold it to 0.67 %, 0.63 mV at the input
 xbl dpl fl_bot vss vss sg13_hv_nmos w=90u l=2u ng=10
-xbr cn fl_bot vss vss sg13_hv_nmos w=90u l=2u ng=10
+xbr dpr fl_bot vss vss sg13_hv_nmos w=90u l=2u ng=10
 
 * wire loads
 xw1 dnl vss cparasitic c=20f
-xw2 cp vss cparasitic c=20f
+xw2 dnr vss cparasitic c=20f
 xw3 dpl vss cparasitic c=20f
-xw4 cn vss cparasitic c=20f
+xw4 dpr vss cparasitic c=20f
 xw5 fl_top vss cparasitic c=20f
 xw6 fl_bot vss cparasitic c=20f
 xw7 gp vss cparasitic c=30f
