@@ -28,14 +28,15 @@ vdrive drive 0 dc 0 ac 1
 
 .control
 save v(out) v(inn)
-op
+ac dec 50 1 1g
+let loop_gain = -v(out) / v(inn)
+write loop.raw loop_gain
+
+* gm_in from the operating point of the ac analysis itself; the post fails the run if that point
+* came from a transient fallback
 let gm_in = @n.xdut.xcore.xin.xn2.nsg13_hv_nmos[gm] + @n.xdut.xcore.xin.xnb2.nsg13_hv_nmos[gm]
 let gm_in = gm_in + @n.xdut.xcore.xin.xp2.nsg13_hv_pmos[gm] + @n.xdut.xcore.xin.xpb2.nsg13_hv_pmos[gm]
 let gm_in_us = gm_in * 1e6
 print gm_in_us
-
-ac dec 50 1 1g
-let loop_gain = -v(out) / v(inn)
-write loop.raw loop_gain
 .endc
 .end

@@ -4,11 +4,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import loop, rawfile  # noqa: E402
+from measure import MeasureError, loop, rawfile, runlog  # noqa: E402
 
 
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        runlog.require_true_operating_point(run_dir / "run.log")
+    except MeasureError as error:
+        sys.exit(str(error))
     plots = rawfile.read_raw(run_dir / "loop.raw")
     response = [plot for plot in plots if "loop_gain" in plot]
     if len(response) != 1:

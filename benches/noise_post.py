@@ -4,6 +4,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import MeasureError, runlog  # noqa: E402
+
 # source names may hold spaces ("body thermal noise")
 LINE = re.compile(r"^(.+?) = (\S+)$")
 PAIRS = ("xn1", "xn2", "xnb1", "xnb2", "xp1", "xp2", "xpb1", "xpb2")
@@ -43,6 +47,10 @@ def place(device):
 
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        runlog.require_true_operating_point(run_dir / "run.log")
+    except MeasureError as error:
+        sys.exit(str(error))
     densities = read_densities(run_dir / "noise_sources.txt")
     if "onoise_spectrum" not in densities:
         sys.exit("noise_sources.txt holds no onoise_spectrum")

@@ -22,7 +22,7 @@ rload out mid 5k
 cload out mid 50p
 
 .control
-save v(src) v(out)
+save v(src) v(out) v(xdut.xcore.fl_top)
 tran 1n 7u 0 5n
 
 let t_end = time[length(time) - 1]
@@ -32,5 +32,14 @@ if t_end < 6.999u
 end
 
 write step.raw v(src) v(out)
+
+* the falling slew starves the left summing branch, so fl_top falls and its recovery leaves an undershoot
+meas tran fl_top_rest find v(xdut.xcore.fl_top) at=4.9u
+meas tran fl_top_low min v(xdut.xcore.fl_top) from=5u to=5.5u
+meas tran out_final find v(out) at=7u
+meas tran out_low min v(out) from=5u to=7u
+let fl_top_drop_v = fl_top_rest - fl_top_low
+let undershoot_mv = (out_final - out_low) * 1e3
+print fl_top_drop_v undershoot_mv
 .endc
 .end

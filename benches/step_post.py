@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, rawfile, settle  # noqa: E402
+from measure import MeasureError, rawfile, runlog, settle  # noqa: E402
 
 BAND = 1e-3
 
@@ -39,6 +39,10 @@ def edge(time, value, first, last):
 
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        runlog.require_true_operating_point(run_dir / "run.log")
+    except MeasureError as error:
+        sys.exit(str(error))
     plots = rawfile.read_raw(run_dir / "step.raw")
     if len(plots) != 1:
         sys.exit(f"step.raw holds {len(plots)} plots, one expected")

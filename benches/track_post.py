@@ -6,11 +6,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import pick, rawfile  # noqa: E402
+from measure import MeasureError, pick, rawfile, runlog  # noqa: E402
 
 
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        runlog.require_true_operating_point(run_dir / "run.log")
+    except MeasureError as error:
+        sys.exit(str(error))
     plots = rawfile.read_raw(run_dir / "track.raw")
     if len(plots) != 1:
         sys.exit(f"track.raw holds {len(plots)} plots, one expected")

@@ -15,6 +15,8 @@ from measure.rawfile import read_raw
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "cases" / "posts"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+CLEAN_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+FALLBACK_LOG = CLEAN_LOG.replace("completed", "failed") + "Note: Transient op started\nNote: Transient op finished successfully\n"
 
 OUTPUTS = {
     "step.cir": ("step_rise_slow.raw", "step_fall_slow.raw", "step_reversed.raw", "step_double.raw",
@@ -71,6 +73,9 @@ def stage(folder, name, *parts):
     # raw files are concatenated plot by plot, so joined files hold the plots of every part
     data = b"".join(part if isinstance(part, bytes) else Path(part).read_bytes() for part in parts)
     (folder / name).write_bytes(data)
+    log = folder / "run.log"
+    if not log.exists():
+        log.write_text(CLEAN_LOG)
     return folder
 
 
@@ -93,6 +98,21 @@ def test_missing_folder(tmp_path):
 def test_truncated(posts, tmp_path, bench, name):
     data = (posts / name).read_bytes()
     assert_fails(bench, stage(tmp_path, f"{bench}.raw", data[:len(data) // 2]))
+
+
+@pytest.mark.parametrize(
+    "bench, name",
+    [("step", "step_rise_slow.raw"), ("loop", "loop.raw"), ("track", "track_rising.raw")],
+)
+def test_fallback_operating_point(posts, tmp_path, bench, name):
+    (tmp_path / "run.log").write_text(FALLBACK_LOG)
+    assert_fails(bench, stage(tmp_path, f"{bench}.raw", posts / name))
+
+
+def test_fallback_operating_point_noise(tmp_path):
+    folder = noise_folder(tmp_path, noise_text(PAIRS_HEAVY))
+    (folder / "run.log").write_text(FALLBACK_LOG)
+    assert_fails("noise", folder)
 
 
 # step response
@@ -307,6 +327,7 @@ def noise_text(powers, spectrum_power=None, spectrum=True):
 
 def noise_folder(folder, text):
     (folder / "noise_sources.txt").write_text(text)
+    (folder / "run.log").write_text(CLEAN_LOG)
     return folder
 
 
