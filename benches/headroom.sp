@@ -18,31 +18,8 @@ xdut vdd 0 inp out out ibias lr_amp
 rload out mid 5k
 cload out mid 50p
 
+* benches/headroom.py replaces this section with one that lists the devices of the netlist it is given
 .control
-save v(out)
 op
-
-* psp reports vds and vdss of a pmos with the sign of an nmos, positive in saturation
-let margin_mv = 1e6
-set tightest = none
-foreach device xsum.xtl xsum.xtr xsum.xkl xsum.xkr xsum.xpcl xsum.xpcr xout.xmp
-  unlet margin
-  let margin = (abs(@n.xdut.xcore.{$device}.nsg13_hv_pmos[vds]) - @n.xdut.xcore.{$device}.nsg13_hv_pmos[vdss]) * 1e3
-  if margin < margin_mv
-    let margin_mv = margin
-    set tightest = $device
-  end
-end
-foreach device xsum.xncl xsum.xncr xsum.xbl xsum.xbr xout.xmn
-  unlet margin
-  let margin = (abs(@n.xdut.xcore.{$device}.nsg13_hv_nmos[vds]) - @n.xdut.xcore.{$device}.nsg13_hv_nmos[vdss]) * 1e3
-  if margin < margin_mv
-    let margin_mv = margin
-    set tightest = $device
-  end
-end
-
-print margin_mv
-echo "tightest device: xdut.xcore.$tightest"
 .endc
 .end

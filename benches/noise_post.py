@@ -6,11 +6,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, runlog  # noqa: E402
+from measure import MeasureError, netlist, runlog  # noqa: E402
 
 # source names may hold spaces ("body thermal noise")
 LINE = re.compile(r"^(.+?) = (\S+)$")
-PAIRS = ("xn1", "xn2", "xnb1", "xnb2", "xp1", "xp2", "xpb1", "xpb2")
 
 
 def read_densities(path):
@@ -45,6 +44,16 @@ def place(device):
     return parts[3], parts[4]
 
 
+def input_pair_names(cells):
+    names = set()
+    for model in netlist.MOS_MODELS:
+        for gate in ("inp", "inn"):
+            names.update(device.name for device in netlist.kit_devices(cells, "lr_input", model, gate=gate))
+    if not names:
+        raise MeasureError("lr_input has no device with its gate on inp or inn")
+    return sorted(names)
+
+
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -62,10 +71,15 @@ def main():
     if not math.isclose(listed, total, rel_tol=0.01):
         sys.exit(f"device densities add up to {math.sqrt(listed):.4g} V/rtHz, the output to {math.sqrt(total):.4g}")
 
-    pairs = [device for device in totals if place(device) in [("xin", pair) for pair in PAIRS]]
+    # the pair devices are found by their gates in the netlist that was simulated, drawn or not
+    try:
+        pair_names = input_pair_names(run_dir / "cells.spice")
+    except (MeasureError, OSError) as error:
+        sys.exit(f"cells.spice: {error}")
+    pairs = [device for device in totals if place(device) in [("xin", name) for name in pair_names]]
     summing = [device for device in totals if place(device)[0] == "xsum"]
-    if len(pairs) != len(PAIRS) or not summing:
-        sys.exit(f"found {len(pairs)} input pair devices and {len(summing)} summing devices")
+    if len(pairs) != len(pair_names) or not summing:
+        sys.exit(f"found {len(pairs)} of {len(pair_names)} input pair devices and {len(summing)} summing devices")
 
     pairs_power = sum(totals[device] ** 2 for device in pairs)
     summing_power = sum(totals[device] ** 2 for device in summing)

@@ -2,6 +2,7 @@ laurel-rail output quiescent current after power-up
 .include cells/lr_amp.spice
 .include cells/lr_core.spice
 .include benches/reference.spice
+.include benches/probed_amp.spice
 
 .param vdd = 3.3
 
@@ -12,13 +13,13 @@ xref vdd ibias bench_reference
 vin src 0 {vdd/2}
 rsrc src inp 1k
 
-xdut vdd 0 inp out out ibias lr_amp
+xdut vdd 0 inp out out ibias probed_amp
 
 rload out mid 5k
 cload out mid 50p
 
 .control
-save @n.xdut.xcore.xout.xmn.nsg13_hv_nmos[ids]
+save i(v.xdut.viq)
 tran 10n 20u 0 50n
 
 let t_end = time[length(time) - 1]
@@ -27,7 +28,7 @@ if t_end < 19.999u
   quit 1
 end
 
-let ids_out = @n.xdut.xcore.xout.xmn.nsg13_hv_nmos[ids]
+let ids_out = i(v.xdut.viq)
 let iq_ua = abs(ids_out[length(ids_out) - 1]) * 1e6
 print iq_ua
 .endc

@@ -22,8 +22,8 @@ def main():
     vin = plot["v(inp)"]
     vout = plot["v(out)"]
 
-    # psp reports the drain current of both types as positive in forward operation
-    control = (plot["i(ctrl_p)"] + plot["i(ctrl_n)"]) * 1e6
+    # the current into the gp pin of lr_classab, through its pmos and nmos control devices
+    control = plot["i(ctrl)"].real * 1e6
 
     error_mv, _ = pick.worst(np.abs(vout - vin) * 1e3, "max")
     ctrl_min, _ = pick.worst(control, "min")

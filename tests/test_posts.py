@@ -24,7 +24,7 @@ OUTPUTS = {
     "loop.cir": ("loop.raw", "loop_inverted.raw"),
     "loop_three.cir": ("loop_three.raw",),
     "ugf_range.cir": ("ugf_range.raw",),
-    "track.cir": ("track_rising.raw", "track_falling.raw", "track_no_ctrl_n.raw"),
+    "track.cir": ("track_rising.raw", "track_falling.raw", "track_no_ctrl.raw"),
     "noise.cir": ("noise_sources.txt",),
 }
 
@@ -271,7 +271,7 @@ def test_track(posts, tmp_path, name, error_mv, start_ua, end_ua):
 
 
 @pytest.mark.parametrize(
-    "names", [["track_no_ctrl_n.raw"], ["track_rising.raw", "track_falling.raw"]], ids=["no_ctrl_n", "two_plots"])
+    "names", [["track_no_ctrl.raw"], ["track_rising.raw", "track_falling.raw"]], ids=["no_ctrl", "two_plots"])
 def test_track_rejected(posts, tmp_path, names):
     assert_fails("track", stage(tmp_path, "track.raw", *(posts / name for name in names)))
 
@@ -325,8 +325,17 @@ def noise_text(powers, spectrum_power=None, spectrum=True):
     return "".join(f"{name} = {value:.10e}\n" for name, value in lines)
 
 
-def noise_folder(folder, text):
+# the simulated netlist names the pair devices by their gates
+INPUT_CELL = "".join(
+    [".subckt lr_input vdd vss inp inn dnl dnr dpl dpr ncopy vbtp vbtn vswp vswn\n"]
+    + [f"{name} d{index} {('inn', 'inp')[index % 2]} s vss sg13_hv_{kind} w=1u l=1u\n"
+       for index, (name, kind) in enumerate(PAIRS.items())]
+    + ["xswn d vswn s vss sg13_hv_nmos w=1u l=1u\n", ".ends lr_input\n"])
+
+
+def noise_folder(folder, text, cells=INPUT_CELL):
     (folder / "noise_sources.txt").write_text(text)
+    (folder / "cells.spice").write_text(cells)
     (folder / "run.log").write_text(CLEAN_LOG)
     return folder
 
@@ -388,3 +397,12 @@ def renamed(powers, old, new):
 )
 def test_noise_rejected(tmp_path, text):
     assert_fails("noise", noise_folder(tmp_path, text))
+
+
+@pytest.mark.parametrize(
+    "cells",
+    ["", INPUT_CELL.replace(" inn ", " vswn ").replace(" inp ", " vswn "), INPUT_CELL.replace("xpb2", "xpb3")],
+    ids=["no_netlist", "no_pair_gates", "pair_not_simulated"],
+)
+def test_noise_netlist_rejected(tmp_path, cells):
+    assert_fails("noise", noise_folder(tmp_path, noise_text(PAIRS_HEAVY), cells=cells))

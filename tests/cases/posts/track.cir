@@ -22,16 +22,16 @@ vfall_n fall_n 0 0
 
 .control
 dc vin 0.2 3.1 10m
-let ctrl_p = vrise_p#branch
-let ctrl_n = vrise_n#branch
-write track_rising.raw v(inp) v(out) ctrl_p ctrl_n
-write track_no_ctrl_n.raw v(inp) v(out) ctrl_p
+let ctrl = vrise_p#branch + vrise_n#branch
+settype current ctrl
+write track_rising.raw v(inp) v(out) ctrl
+write track_no_ctrl.raw v(inp) v(out)
 
 * error scaled by -0.5, so +2 mV at 1.3 V
 alter escale gain = -0.5
 dc vin 0.2 3.1 10m
-let ctrl_p = vfall_p#branch
-let ctrl_n = vfall_n#branch
-write track_falling.raw v(inp) v(out) ctrl_p ctrl_n
+let ctrl = vfall_p#branch + vfall_n#branch
+settype current ctrl
+write track_falling.raw v(inp) v(out) ctrl
 .endc
 .end

@@ -10,3 +10,5 @@ The raw files are waveforms, so none is committed. The `cases` fixture in `tests
 | rc_tran.raw | binary | transient, v(in) and v(out) |
 | rc_ascii.raw | ascii | the AC plot, then the transient plot |
 | rc_pair.raw | binary | AC sweep with 1 kOhm, then with 2 kOhm |
+
+The script `kit_rules_cases.py` draws the GDS cases of the kit-rule measurement with klayout.db, each with a known count of LU.b and wide-line space violations, and three layouts that the measurement must refuse. GDS is never committed, so `tests/test_kit_rules.py` runs the script into a temporary folder for each test session, and the script refuses a folder inside the checkout.
