@@ -19,13 +19,13 @@ build: deps
 	$(PYTHON) doc/mirror_sizing.py > build/doc/mirror_sizing.rst.part
 	mv build/doc/mirror_sizing.rst.part build/doc/mirror_sizing.rst
 
-signoff: build
+signoff: build gds
 	signoff run $(CONFIG)
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-test: build pytest
+test: build gds pytest
 	@echo "open items, signoff/pending:"
 	@grep -v '^#' signoff/pending
 	@for config in $(CONFIGS); do \
@@ -49,3 +49,17 @@ settling-study: deps
 
 mirror-table: build
 	cp build/doc/mirror_sizing.rst doc/mirror_sizing.rst
+
+# corner crossings, run outside CI
+.PHONY: crossings crossings-extracted
+CROSSINGS_CONFIG ?= $(CONFIG)
+
+crossings: deps
+	$(PYTHON) doc/crossings.py --config $(CONFIG) --output doc/crossings.rst
+
+crossings-extracted: deps
+	$(PYTHON) doc/crossings.py --config $(CROSSINGS_CONFIG) --leaves extracted --output doc/crossings_extracted.rst
+
+.PHONY: core-plot
+core-plot: gds
+	$(LAYOUT_PYTHON) doc/core_plot.py build/gds/lr_core.gds doc/lr_core.png

@@ -45,10 +45,10 @@ let sat_gap_mv = $sat_gap
 let gap_mv = vector(2)
 let side = 0
 foreach sign 1 -1
-  let inner = 0.8
+  let inner = 0.6
   let outer = 0
   let step = 0
-  while step < 12
+  while step < 9
     let gap = (inner + outer) / 2
     let level = $sign * (vdd_final / 2 - gap)
     alter vlevel dc = $&level
@@ -64,8 +64,8 @@ foreach sign 1 -1
     let step = step + 1
     destroy all
   end
-  if inner > 0.79
-    echo "Error: the open-loop gain is under 80 dB 0.8 V from a rail"
+  if inner > 0.599
+    echo "Error: the open-loop gain is under 80 dB 0.6 V from a rail"
     quit 1
   end
   let gap_mv[side] = inner * 1e3

@@ -19,7 +19,4 @@ xsn1 vs2 vs2 vss vss sg13_hv_nmos w=13.5u l=0.6u ng=2
 xsn2 vabn vabn vs2 vss sg13_hv_nmos w=5.34u l=1u ng=2
 xsbp vabn vbp vdd vdd sg13_hv_pmos w=30u l=2u ng=4
 
-* wire loads
-xw1 vabp vss cparasitic c=10f
-xw2 vabn vss cparasitic c=10f
 .ends lr_classab

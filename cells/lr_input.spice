@@ -38,16 +38,4 @@ xkt ncopy vbtn vss vss sg13_hv_nmos w=12.5u l=2u ng=2
 xkb ncopy swp vss vss sg13_hv_nmos w=12.5u l=2u ng=2
 xks ncopy swn vdd vdd sg13_hv_pmos w=34u l=2u ng=4
 
-* wire loads
-xw1 sn vss cparasitic c=30f
-xw2 snb vss cparasitic c=30f
-xw3 sp vss cparasitic c=30f
-xw4 spb vss cparasitic c=30f
-xw5 swn vss cparasitic c=20f
-xw6 swp vss cparasitic c=20f
-xw7 ncopy vss cparasitic c=20f
-xw8 dnl vss cparasitic c=20f
-xw9 dnr vss cparasitic c=20f
-xw10 dpl vss cparasitic c=20f
-xw11 dpr vss cparasitic c=20f
 .ends lr_input

@@ -9,8 +9,4 @@ xmn out gn vss vss sg13_hv_nmos w=450u l=0.6u ng=50
 xccp out cp cap_cmim w=64.55u l=64.55u
 xccn out cn cap_cmim w=64.55u l=64.55u
 
-* wire loads
-xw1 out vss cparasitic c=50f
-xw2 gp vss cparasitic c=20f
-xw3 gn vss cparasitic c=20f
 .ends lr_output

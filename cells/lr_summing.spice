@@ -23,14 +23,4 @@ xncr gn vbcn dpr vss sg13_hv_nmos w=240u l=0.45u ng=24
 xbl dpl fl_bot vss vss sg13_hv_nmos w=90u l=2u ng=10
 xbr dpr fl_bot vss vss sg13_hv_nmos w=90u l=2u ng=10
 
-* wire loads
-xw1 dnl vss cparasitic c=20f
-xw2 dnr vss cparasitic c=20f
-xw3 dpl vss cparasitic c=20f
-xw4 dpr vss cparasitic c=20f
-xw5 fl_top vss cparasitic c=20f
-xw6 fl_bot vss cparasitic c=20f
-xw7 gp vss cparasitic c=30f
-xw8 gn vss cparasitic c=30f
-xw9 ncopy vss cparasitic c=20f
 .ends lr_summing

@@ -1,0 +1,32 @@
+laurel-rail summing circuit alone, branch current at rest
+.include cells/lr_bias.spice
+.include benches/reference.spice
+
+.param vdd = 3.3
+.param pair = 25u
+
+vdd vdd 0 {vdd}
+xref vdd ibias bench_reference
+xbias vdd 0 ibias vbp vbcp vbcn vbn vbtp vbtn vswp vswn lr_bias
+
+* the input pairs at mid-supply: each drain carries half its 50 uA tail, and ncopy half the nmos pair
+idnl dnl 0 {pair}
+idnr dnr 0 {pair}
+idpl vdd dpl {pair}
+idpr vdd dpr {pair}
+incopy ncopy 0 {pair}
+
+xdut vdd 0 dnl dnr dpl dpr ncopy fl_top fl_bot gp gn vbp vbcp vbcn lr_summing
+
+* the class-AB control and its floating copy, each held at the gate-to-gate drop of the amplifier at rest
+vctrl gp gn 1.9
+vfloat fl_top fl_bot 1.9
+
+.control
+save i(vctrl) i(vfloat)
+op
+let branch_ua = i(vctrl) * 1e6
+let left_ua = i(vfloat) * 1e6
+print branch_ua left_ua
+.endc
+.end
