@@ -63,3 +63,10 @@ crossings-extracted: deps
 .PHONY: core-plot
 core-plot: gds
 	$(LAYOUT_PYTHON) doc/core_plot.py build/gds/lr_core.gds doc/lr_core.png
+
+.PHONY: settling-study-extracted
+settling-study-extracted: deps gds
+	mkdir -p build/doc
+	signoff extract $(CONFIG) lr_input lr_summing lr_classab lr_output
+	STUDY_JOBS=$${STUDY_JOBS:-4} $(PYTHON) doc/settling_study.py --extracted > build/doc/settling_study_extracted.rst
+	cp build/doc/settling_study_extracted.rst doc/settling_study_extracted.rst

@@ -1,6 +1,8 @@
 """Counts LU.b and wide-line space violations in the drawn GDS of the named cells."""
 
 import argparse
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,8 +17,20 @@ def main():
     parser = argparse.ArgumentParser(prog="kit_rules", description="Each cell is read from GDS_DIR/CELL.gds.")
     parser.add_argument("--gds-dir", type=Path, default=ROOT / "build" / "gds",
                         help="folder of the GDS files, build/gds by default (tests give their own cases)")
+    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="extracted netlist that must define every cell, $SIGNOFF_NETLIST under signoff")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     arguments = parser.parse_args()
+
+    # the netlist that signoff extracted from the same GDS must hold each cell, so the counts are of this layout
+    if arguments.netlist is not None:
+        try:
+            defined = set(re.findall(r"^\.subckt\s+(\S+)", arguments.netlist.read_text(), re.MULTILINE | re.IGNORECASE))
+        except OSError as error:
+            sys.exit(f"kit_rules: {error}")
+        absent = [cell for cell in arguments.cells if cell not in defined]
+        if absent:
+            sys.exit(f"kit_rules: {arguments.netlist} defines no {', '.join(absent)}")
 
     repeated = sorted({cell for cell in arguments.cells if arguments.cells.count(cell) > 1})
     if repeated:

@@ -14,6 +14,7 @@ CORNERS = {
     "ss_cold": ("ss", 3.0, -40, "wcs"),
     "ss_hot": ("ss", 3.0, 125, "wcs"),
     "ff_hot": ("ff", 3.6, 125, "bcs"),
+    "ff_cold": ("ff", 3.0, -40, "bcs"),
 }
 
 

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Write doc/settling_study.rst: follower settling against the Miller capacitors, with slewing.
 
-Generated output of a long sweep (make settling-study), not run in CI:
+Generated output of a long sweep (make settling-study, make settling-study-extracted), not run in CI:
     python3 doc/settling_study.py > doc/settling_study.rst
+    python3 doc/settling_study.py --extracted > doc/settling_study_extracted.rst
 """
 import os
 import re
@@ -16,13 +17,20 @@ import kit
 CAPACITORS_PF = (4, 4.5, 5, 5.25, 5.5, 5.75, 6, 6.25, 6.5, 6.75, 7, 7.25, 7.5, 7.75, 8, 9, 10, 11)
 DRAWN_PF = 6.25
 FIGURES = ("rise", "fall", "ugf", "pm", "f135")
+DRAWN_LEAVES = ("lr_input", "lr_summing", "lr_classab", "lr_output")
+EXTRACTED = kit.ROOT / "build/extracted"
 
 
-def output_cell(folder, cc_pf):
+def leaf(cell, extracted):
+    return EXTRACTED / f"{cell}.spice" if extracted else kit.ROOT / "cells" / f"{cell}.spice"
+
+
+def output_cell(folder, cc_pf, extracted):
+    # the drawn plates keep their wiring and its parasitics, only their size changes
     side = (cc_pf * 1e-12 / 1.5e-3) ** 0.5 * 1e6
-    text = (kit.ROOT / "cells/lr_output.spice").read_text()
-    text, count = re.subn(r"^(xcc[pn] out c[pn] cap_cmim) w=\S+ l=\S+$", rf"\1 w={side:.3f}u l={side:.3f}u", text,
-                          flags=re.M)
+    text = leaf("lr_output", extracted).read_text()
+    text, count = re.subn(r"^(x\S+ out c[pn] cap_cmim)(?: [wl]=\S+){2}$", rf"\1 w={side:.3f}u l={side:.3f}u", text,
+                          flags=re.M | re.I)
     if count != 2:
         sys.exit("settling_study: the Miller capacitors of lr_output were not found")
     path = Path(folder) / f"lr_output_{cc_pf}.spice"
@@ -30,12 +38,12 @@ def output_cell(folder, cc_pf):
     return path
 
 
-def step_deck(corner, cell):
-    return ["settling study step"] + kit.header(corner, {"lr_output": cell}) + [
+def step_deck(corner, cells):
+    return ["settling study step"] + kit.header(corner, cells) + [
         "vdd vdd 0 {vdd}", "iref vdd ibias 10u",
         "vin in 0 pwl(0 {vdd/2-0.5} 1u {vdd/2-0.5} 1.01u {vdd/2+0.5} 3u {vdd/2+0.5} 3.01u {vdd/2-0.5})",
         "rs in inp 1k", "xdut vdd 0 inp out out ibias lr_amp", "rl out mid 5k", "cl out mid 50p",
-        "vmid mid 0 {vdd/2}", ".save v(out) v(in)", ".option reltol=1e-4 method=gear",
+        "vmid mid 0 {vdd/2}", ".save v(out) v(in)", ".option reltol=1e-4 method=gear rshunt=1e11",
         ".control", "tran 1n 5u 0 2n", "let err = v(out) - v(in)",
         "meas tran end_rise when err=-1m cross=last from=1u to=3u",
         "meas tran end_fall when err=1m cross=last from=3u to=5u",
@@ -43,11 +51,11 @@ def step_deck(corner, cell):
         "echo \"rise = $&rise\"", "echo \"fall = $&fall\"", ".endc"]
 
 
-def loop_deck(corner, cell):
-    return ["settling study loop"] + kit.header(corner, {"lr_output": cell}) + [
+def loop_deck(corner, cells):
+    return ["settling study loop"] + kit.header(corner, cells) + [
         "vdd vdd 0 {vdd}", "iref vdd ibias 10u", "vin inp 0 {vdd/2}",
         "xdut vdd 0 inp inn out ibias lr_amp", "rl out mid 5k", "cl out mid 50p", "vmid mid 0 {vdd/2}",
-        "lfb out inn 1e9", "cin inn ac 1e9", "vac ac 0 dc 0 ac 1",
+        "lfb out inn 1e9", "cin inn ac 1e9", "vac ac 0 dc 0 ac 1", ".option rshunt=1e11",
         ".control", "ac dec 40 1 1e9", "let t = -v(out)/v(inn)", "let mag = db(t)",
         "let phase = 180/pi*cph(t)", "meas ac ugf when mag=0", "meas ac phase_ugf find phase when mag=0",
         "meas ac f135 when phase=-135", "let pm = 180 + phase_ugf",
@@ -55,9 +63,10 @@ def loop_deck(corner, cell):
 
 
 def point(job):
-    corner, cc_pf, folder = job
-    cell = output_cell(folder, cc_pf)
-    stdout = kit.run(step_deck(corner, cell)) + kit.run(loop_deck(corner, cell))
+    corner, cc_pf, folder, extracted = job
+    cells = {cell: leaf(cell, extracted) for cell in DRAWN_LEAVES}
+    cells["lr_output"] = output_cell(folder, cc_pf, extracted)
+    stdout = kit.run(step_deck(corner, cells)) + kit.run(loop_deck(corner, cells))
     if "failed" in stdout:
         return corner, cc_pf, None
     values = dict(re.findall(r"^(\w+) = (\S+)$", stdout, re.M))
@@ -67,15 +76,22 @@ def point(job):
 
 
 def main():
+    extracted = sys.argv[1:] == ["--extracted"]
+    if sys.argv[1:] not in ([], ["--extracted"]):
+        sys.exit(__doc__)
+    missing = [cell for cell in DRAWN_LEAVES if extracted and not leaf(cell, True).is_file()]
+    if missing:
+        sys.exit(f"settling_study: no extraction of {', '.join(missing)} in {EXTRACTED}; run signoff extract first")
+    source = "the extracted leaves of the drawn core and the schematic bias generator" if extracted else "the schematic"
     jobs = int(os.environ.get("STUDY_JOBS", "2"))
     with tempfile.TemporaryDirectory() as folder:
-        work = [(corner, cc, folder) for corner in kit.CORNERS for cc in CAPACITORS_PF]
+        work = [(corner, cc, folder, extracted) for corner in kit.CORNERS for cc in CAPACITORS_PF]
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             results = list(pool.map(point, work))
 
     out = ["Settling against the Miller capacitors", "======================================", "",
-           "Generated by doc/settling_study.py (make settling-study) from the schematic with both Miller",
-           "capacitors set to each value in turn. Do not edit by hand. The follower takes a 1 V step about",
+           f"Generated by doc/settling_study.py ({'make settling-study-extracted' if extracted else 'make settling-study'}) from {source},",
+           "with both Miller capacitors set to each value in turn. Do not edit by hand. The follower takes a 1 V step about",
            "mid-supply through 1 kOhm with a 10 ns edge, so it slews, and drives 5 kOhm and 50 pF to mid-supply.",
            "Settling is to 1 mV from the start of the input edge. The pole ratio is the frequency where the loop",
            f"phase reaches -135 degrees over the unity-gain frequency. The drawn value is {DRAWN_PF:g} pF.", ""]

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -68,9 +69,11 @@ def kit_cases(tmp_path_factory):
     return folder
 
 
-def run_bench(folder, *cells):
-    return subprocess.run([sys.executable, str(BENCH), "--gds-dir", str(folder), *cells], cwd=ROOT,
-                          capture_output=True, text=True, check=False)
+def run_bench(folder, *cells, netlist=None):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_NETLIST"}
+    options = ["--netlist", str(netlist)] if netlist else []
+    return subprocess.run([sys.executable, str(BENCH), "--gds-dir", str(folder), *options, *cells], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, check=False)
 
 
 # the cases
@@ -163,5 +166,27 @@ def test_bench_clean(kit_cases):
                                    ["lu_tie_15", "lu_tie_15"], []])
 def test_bench_fails(kit_cases, cells):
     result = run_bench(kit_cases, *cells)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_bench_netlist(kit_cases, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lu_tie_15 a\n.ends\n.SUBCKT m2_space_025 a\n.ends\n")
+    result = run_bench(kit_cases, "lu_tie_15", "m2_space_025", netlist=netlist)
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("text", [".subckt lu_tie_15 a\n.ends\n", ""], ids=["cell_absent", "empty"])
+def test_bench_netlist_fails(kit_cases, tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    result = run_bench(kit_cases, "lu_tie_15", "m2_space_025", netlist=netlist)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_bench_netlist_missing(kit_cases, tmp_path):
+    result = run_bench(kit_cases, "lu_tie_15", netlist=tmp_path / "absent.spice")
     assert result.returncode != 0
     assert result.stdout == ""
