@@ -57,7 +57,7 @@ CROSSINGS_CONFIG ?= $(CONFIG)
 crossings: deps
 	$(PYTHON) doc/crossings.py --config $(CONFIG) --output doc/crossings.rst
 
-crossings-extracted: deps
+crossings-extracted: deps gds
 	$(PYTHON) doc/crossings.py --config $(CROSSINGS_CONFIG) --leaves extracted --output doc/crossings_extracted.rst
 
 .PHONY: core-plot

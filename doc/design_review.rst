@@ -146,7 +146,7 @@ A1 predates the change and was found while checking it. The other cases follow f
        50 mV grid.
      - loses margin on a stretch row
      - The boost mirrors are 1.1:1 into the PMOS boost pair and 0.9:1 into the NMOS boost pair, set from
-       simulated gm.
+       simulated gm. Both were set back to 1:1 after the crossings (F1).
      - ugf_flatness (stretch) from the ugf_range bench. Exists.
    * - A3
      - The ugf_range bench used nine common modes, 0.33 V to 0.4 V apart, and missed the hand-over bumps,
@@ -179,3 +179,90 @@ nothing, and the branch current stays within 9 % over the input range. The boost
 and 0.44 mV (NMOS, vdd - 0.2 V) of offset sigma. Noise at ss_hot is 13.1 nV/rtHz. A 10 kOhm source keeps the phase
 margin above 62 degrees. The review did not cover the model, iq_spread, extraction, slew or the skewed process
 corners.
+
+Review at the corner crossings and of the drawn core
+----------------------------------------------------
+
+The landed schematic was run at the corner crossings that the specification's ranges allow and read once more
+as a designer would. Its findings are F1 to F5. Drawing and extracting the core then added L1 to L3. The
+figures of F1 to F5 and L1 to L3 come from development runs, which are not kept, unless a case names a table.
+doc/crossings.rst and doc/crossings_extracted.rst hold the crossings as they now stand, on the schematic and on
+the extracted leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - F1
+     - ff at -40 C and 3.0 V held the least phase and gain margin and a ugf_flatness of 21.15 %. The UGF
+       plateau near vss sat 12 % above the one near vdd, because the boost mirrors were 1.1:1 and 0.9:1.
+     - stretch row missed, margins unseen in CI
+     - ff_cold is the fifth corner of the locked limits. Both boost mirrors are 1:1, which brought the
+       schematic to 14.96 % at worst. The extracted leaves read up to 19 % at the corners, where the low
+       plateau is now the lowest at the hot corners.
+     - ugf_flatness (stretch) at five corners. Met at every corner. At two crossings on the extracted leaves
+       it reads above 20 % and stands in signoff/pending.
+   * - F2
+     - Start-up was shown only with the input at mid-supply, while operating points inside both hand-overs had
+       defeated gmin and source stepping.
+     - can hide a dead state
+     - The power_up bench takes the input at vicm or, with its handover parameter, on the NMOS or PMOS switch
+       reference, which is the centre of that hand-over at every corner.
+     - start_up_rails (0.2 V and vdd - 0.2 V) and start_up_handovers, project rows at every corner. Met.
+   * - F3
+     - At ss, -40 C and 3.6 V near vdd - 0.2 V the loop bench printed gm_in from an operating point that had
+       fallen back to a transient one (987 uS against 1239 uS).
+     - a figure from a dead state
+     - gm_in comes from the pairs' drain currents at the pins of lr_input, in the same ac analysis as the loop
+       gain (L3). Every deck bench fails a run whose log shows a transient fallback (benches/op_check.py, the
+       posts), and so do the command benches.
+     - tests/test_runlog.py and the fallback cases of tests/test_posts.py. The case itself no longer falls
+       back on the current cells.
+   * - F4
+     - The falling edge of the 1 V follower step ends its slew with an undershoot (-2.6 mV at tt in the first
+       cut, 13.6 mV by the step bench's own measure after the boost change).
+     - settling sits near a jump
+     - Explained, not fixed (doc/failures/falling_slew_branch.rst). The NMOS pair steers its whole tail into
+       dnl, more than the left top sources give, so the left cascode cuts off and fl_top falls by 2 V. Its
+       recovery steps the bottom mirror's gate. A fixed top current of 42 uA removed most of it but dropped
+       Iq to about 250 uA through the class-AB loop.
+     - step bench, which prints fl_top_drop_v and undershoot_mv beside settle_us. follower_settling met.
+   * - F5
+     - The swing bench reported the output's saturation at 100 mV of open-loop overdrive (about 3 mV from a
+       rail), which says nothing of the linear range that an ADC driver needs.
+     - figure misleads
+     - The swing bench holds the output at each level with the follower loop and a level shift, and bisects
+       the distance from each rail at which the open-loop gain into 5 kOhm to mid-supply falls to 80 dB. The
+       saturation stays beside it as sat_gap_mv.
+     - output_swing (stretch) now reads the 80 dB distance. Met.
+   * - L1
+     - The drawn wiring puts 180 fF to 350 fF on the fold nodes, the output gates and ncopy, against the 20 fF
+       to 50 fF that the schematic estimated. The Miller loop's gain margin fell to about 6.5 dB at ff_cold
+       and 0.2 V, and the settling jumps moved: on the extracted leaves the falling edge jumps near 5.5 pF at
+       tt and ff_hot and near 6.6 pF at ss_hot.
+     - loses margin, model_settling at risk
+     - The compensation was redone on the extracted leaves: both capacitors are now 6.1 pF, the middle of
+       the window between those jumps (doc/settling_study_extracted.rst).
+     - core_gain_margin and core_phase_margin on the whole extracted core, loop_gain_margin on the extracted
+       leaves, and the miller_capacitor rows that hold each drawn capacitor inside that window. Met.
+   * - L2
+     - With the extracted leaves the loop, noise and track benches fell back to a transient operating point
+       at the cold corners, and the swing bench at ss_cold never finished.
+     - figures from dead states
+     - rshunt of 100 GOhm in both configurations (doc/failures/extracted_operating_point.rst).
+     - every run of both configurations, which would fail on a fallback. Met.
+   * - L3
+     - The extracted leaves have no devices of the schematic's names, so every device probe of the benches
+       (gm_in, Iq, the class-AB current, the saturation margins, the noise shares) would fail or read a
+       different device. A first gm_in from pin currents at 1 Hz read 22 % low.
+     - rows cannot run
+     - benches/probed_amp.spice is lr_amp and lr_core with 0 V sources at the block pins, for Iq, the control
+       current and gm_in (read at 100 kHz, doc/failures/gm_in_fold_swing.rst). The headroom bench and the
+       noise shares find their devices by net in the netlist that was simulated.
+     - tests/test_netlist.py and the noise cases of tests/test_posts.py. The rows run on the extracted leaves.
+

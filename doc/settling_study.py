@@ -14,8 +14,8 @@ from pathlib import Path
 
 import kit
 
-CAPACITORS_PF = (4, 4.5, 5, 5.25, 5.5, 5.75, 6, 6.25, 6.5, 6.75, 7, 7.25, 7.5, 7.75, 8, 9, 10, 11)
-DRAWN_PF = 6.25
+CAPACITORS_PF = (4, 4.5, 5, 5.25, 5.5, 5.75, 6, 6.1, 6.25, 6.5, 6.75, 7, 7.25, 7.5, 7.75, 8, 9, 10, 11)
+DRAWN_PF = 6.1
 FIGURES = ("rise", "fall", "ugf", "pm", "f135")
 DRAWN_LEAVES = ("lr_input", "lr_summing", "lr_classab", "lr_output")
 EXTRACTED = kit.ROOT / "build/extracted"

@@ -271,7 +271,7 @@ def draw_output():
     cover(sheet, "tgo", ["activ"], 0.7)
 
     # miller capacitors beyond the channel, one above the other, top plates joined on topmetal1
-    side = 64.55
+    side = 63.77
     x = CHANNEL_END + 3.0
     low, high = 0.6, 0.6 + side + 5.2
     cap = pcell("cmim", w=f"{side}u", l=f"{side}u")
