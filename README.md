@@ -7,10 +7,16 @@ noise density of at most 18 nV/rtHz at 100 kHz.
 
 An NMOS and a PMOS pair work side by side at the input. Each pair has a fixed 50 uA tail, and a current switch
 hands that tail to a boost pair on the other side when the common mode nears a rail, so the input
-transconductance changes little from 0.2 V to vdd - 0.2 V (the ugf_flatness row below). A folded-cascode summing circuit adds the drain currents and drives the gates of
-a common-source output pair, whose quiescent current of about 400 uA is held by a floating class-AB control.
-Two cascoded Miller capacitors of 6.25 pF compensate the loop. A bias generator derives every bias from a 10 uA
-reference current.
+transconductance changes little from 0.2 V to vdd - 0.2 V (the ugf_flatness row below). A folded-cascode
+summing circuit adds the drain currents and drives the gates of a common-source output pair, whose quiescent
+current of about 400 uA is held by a floating class-AB control. Two cascoded Miller capacitors of 6.1 pF
+compensate the loop. A bias generator derives every bias from a 10 uA reference current.
+
+The core (lr_core, without the bias generator) is drawn by one klayout.db script, layout/lr_core.py, with even
+finger counts, end dummies and crossed rows that put every matched pair and mirror on a common centroid. It is
+clean in the kit's DRC and in LVS, and the sign-off simulates its extracted leaves.
+
+![The drawn core, lr_output at the bottom and lr_input at the top](doc/lr_core.png)
 
 ```
  ibias --> lr_bias --> bias voltages to every block
@@ -52,10 +58,12 @@ Verdict of that run: SIGNOFF OPEN.
 
 <!-- end of results -->
 
-The last five rows are the project's own: the output quiescent current at tt and, as a stretch row, at every
-corner, the class-AB control current over the input range, the saturation margin of the summing circuit and
-the output pair, and the gain margin of the follower loop. The model row is not measured because the Verilog-A
-model is not written yet, and it stands in signoff/pending with every other open item.
+In the first table, the last seven rows are the project's own: the output quiescent current at tt
+and, as a stretch row, at every corner, the class-AB control current over the input range, the saturation
+margin of the summing circuit and the output pair, start-up with the input near each rail and inside each pair
+hand-over, and the gain margin of the follower loop. Every row of the second table is the project's own. The
+model row is not measured because the Verilog-A model is not written yet, and it stands in signoff/pending
+with every other open item.
 
 ## Sign-off
 
@@ -68,16 +76,30 @@ Two commands do all the set-up on a fresh machine and run everything:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the generated views and runs `signoff run signoff/laurel_rail.toml`, the sign-off of the amplifier |
+| `make signoff` | builds the generated views and the GDS and runs `signoff run signoff/laurel_rail.toml`, the sign-off of the amplifier |
 | `make test` | builds everything, runs the pytest tests and runs `signoff run` on each configuration in signoff/ |
+
+There are two configurations. signoff/laurel_rail.toml (kind models) holds every row of the specification and
+the project's own rows on the whole amplifier, with the four drawn leaves extracted (capacitance only) and
+lr_bias as a schematic. signoff/laurel_rail_core.toml (kind analog) checks DRC and LVS of the four leaves and
+lr_core, the kit rules LU.b and the wide-line space that the kit's deck leaves out, one row on each block alone,
+and the follower loop on the whole extracted core with its wiring.
 
 Both install the Python packages in requirements.txt with pip. ngspice 45, signoff and the IHP SG13G2 kit under
 `$PDK_ROOT/ihp-sg13g2` must already be on the machine, and a run stops with an error naming what is missing.
 `.ci/run` installs make where it is missing, runs `make test` and prints how long it took.
 
-Longer sweeps are make targets whose output is committed with its generator: `make settling-study` writes
-doc/settling_study.rst and `make mirror-table` writes doc/mirror_sizing.rst. The sign-off checks that the
-committed mirror table equals a fresh one.
+Longer sweeps are make targets whose output is committed with its generator, and they run outside CI:
+
+| Command | Writes |
+|---|---|
+| `make gds` | build/gds/, the GDS of the four leaves and lr_core (never committed) |
+| `make settling-study` | doc/settling_study.rst, follower settling against the Miller capacitors on the schematic |
+| `make settling-study-extracted` | doc/settling_study_extracted.rst, the same on the extracted leaves |
+| `make crossings` | doc/crossings.rst, the benches at the corner crossings on the schematic |
+| `make crossings-extracted` | doc/crossings_extracted.rst, the same on the extracted leaves |
+| `make mirror-table` | doc/mirror_sizing.rst, which the sign-off compares with a fresh one |
+| `make core-plot` | doc/lr_core.png, the drawn core |
 
 ## Ports
 
@@ -93,19 +115,25 @@ committed mirror table equals a fresh one.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block, with estimated wire loads |
-| benches/ | plain ngspice testbenches, their post scripts and the iq_spread command bench |
-| measure/ | the raw-file reader and the loop, settling and worst-case measures that the benches use |
-| signoff/ | the configuration, the locked limits and the open items |
+| cells/ | one hand-written SPICE subcircuit a block; lr_bias, the one block not drawn, keeps estimated wire loads |
+| layout/ | the klayout.db script of the drawn core |
+| benches/ | plain ngspice testbenches, their post scripts and the command benches (iq_spread, headroom, kit_rules) |
+| measure/ | the raw-file and netlist readers, the loop, settling and worst-case measures, and the kit-rule measurement |
+| signoff/ | the two configurations, the locked limits and the open items |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review, mirror sizing, settling study and notes on design failures |
+| doc/ | design review, mirror sizing, settling studies, crossings, the core plot and notes on design failures |
 
 The top cell lr_amp holds lr_core and lr_bias, and lr_core holds lr_input, lr_summing, lr_classab and lr_output.
-The benches include lr_amp and lr_core, and signoff supplies the five leaf cells.
+The benches include lr_amp and lr_core, and signoff supplies the leaf cells, from their extraction where drawn.
+Because an extraction renumbers its devices, the benches take currents at block pins (benches/probed_amp.spice,
+lr_amp with 0 V sources in the pins they measure) or find devices by their nets in the netlist that was simulated,
+never by a device name.
 
 ## Documents
 
 - doc/design_review.rst: the faults of the plan, their fixes and the runs that cover them
 - doc/mirror_sizing.rst: every mirror of the summing and class-AB paths against the first-order mismatch relation
-- doc/settling_study.rst: follower settling against the Miller capacitors, with slewing
+- doc/settling_study.rst and doc/settling_study_extracted.rst: follower settling against the Miller capacitors,
+  with slewing, on the schematic and on the extracted leaves
+- doc/crossings.rst and doc/crossings_extracted.rst: the benches at the corner crossings
 - doc/failures/: one note for each design failure met on the way, with its cause and fix
