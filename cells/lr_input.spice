@@ -29,7 +29,8 @@ xswp swp vswp sp sp sg13_hv_pmos w=160u l=0.5u ng=16
 xmsd swn swn vdd vdd sg13_hv_pmos w=68u l=2u ng=8
 xmsb spb swn vdd vdd sg13_hv_pmos w=68u l=2u ng=8
 
-* pmos switch current into the nmos boost tail, 1:1, so both rail plateaus sit within 6 % of mid-supply
+* pmos switch current into the nmos boost tail, 1:1 like the pmos boost, so the ugf plateaus near the rails sit
+* within 7 % of the one at mid-supply at every corner
 xmpd swp swp vss vss sg13_hv_nmos w=25u l=2u ng=4
 xmpb snb swp vss vss sg13_hv_nmos w=25u l=2u ng=4
 

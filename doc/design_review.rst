@@ -247,7 +247,8 @@ the extracted leaves.
        tt and ff_hot and near 6.6 pF at ss_hot.
      - loses margin, model_settling at risk
      - The compensation was redone on the extracted leaves: both capacitors are now 6.1 pF, the middle of
-       the window between those jumps (doc/settling_study_extracted.rst).
+       the window between those jumps (doc/settling_study_extracted.rst). The smaller capacitors cost about
+       0.1 dB of gain margin, which stays above 6 dB (README.md's results name the run).
      - core_gain_margin and core_phase_margin on the whole extracted core, loop_gain_margin on the extracted
        leaves, and the miller_capacitor rows that hold each drawn capacitor inside that window. Met.
    * - L2
