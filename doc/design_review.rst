@@ -183,8 +183,8 @@ corners.
 Review at the corner crossings and of the drawn core
 ----------------------------------------------------
 
-The landed schematic was run at the corner crossings that the specification's ranges allow and read once more
-as a designer would. Its findings are F1 to F5. Drawing and extracting the core then added L1 to L3. The
+The landed schematic was run at the corner crossings that the specification's ranges allow, which gave the
+cases F1 to F5. Drawing and extracting the core then added L1 to L3. The
 figures of F1 to F5 and L1 to L3 come from development runs, which are not kept, unless a case names a table.
 doc/crossings.rst and doc/crossings_extracted.rst hold the crossings as they now stand, on the schematic and on
 the extracted leaves.
@@ -225,7 +225,8 @@ the extracted leaves.
        back on the current cells.
    * - F4
      - The falling edge of the 1 V follower step ends its slew with an undershoot (-2.6 mV at tt in the first
-       cut, 13.6 mV by the step bench's own measure after the boost change).
+       cut). The step bench now measures it: 5.8 mV at tt on the extracted core in the run that README.md
+       names.
      - settling sits near a jump
      - Explained, not fixed (doc/failures/falling_slew_branch.rst). The NMOS pair steers its whole tail into
        dnl, more than the left top sources give, so the left cascode cuts off and fl_top falls by 2 V. Its
