@@ -243,9 +243,10 @@ the extracted leaves.
      - output_swing (stretch) now reads the 80 dB distance. Met.
    * - L1
      - The drawn wiring puts 180 fF to 350 fF on the fold nodes, the output gates and ncopy, against the 20 fF
-       to 50 fF that the schematic estimated. The Miller loop's gain margin fell to about 6.5 dB at ff_cold
-       and 0.2 V, and the settling jumps moved: on the extracted leaves the falling edge jumps near 5.5 pF at
-       tt and ff_hot and near 6.6 pF at ss_hot.
+       to 50 fF that the schematic estimated. The Miller loop's gain margin at ff_cold and 0.2 V stayed near
+       6.5 dB (6.33 dB on the first cut's schematic), but the settling jumps moved: on the extracted leaves
+       the falling edge jumps near 5.5 pF at tt and ff_hot and near 6.6 pF at ss_hot, 6 % above the drawn
+       6.25 pF.
      - loses margin, model_settling at risk
      - The compensation was redone on the extracted leaves: both capacitors are now 6.1 pF, the middle of
        the window between those jumps (doc/settling_study_extracted.rst). The smaller capacitors cost about
