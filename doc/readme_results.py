@@ -33,6 +33,13 @@ def source(config):
     return text + (f", schematic of {', '.join(plain)}" if plain else "")
 
 
+def measured_on_gds(config):
+    # rows whose bench reads the drawn GDS itself, not a simulation of it
+    settings = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+    commands = {bench["name"] for bench in settings.get("bench", []) if "kit_rules.py" in bench.get("command", "")}
+    return {row["about"] for row in settings.get("spec", []) if row["figure"].split(".")[0] in commands}
+
+
 def table(config):
     folder = ROOT / "build/signoff" / config
     text = (folder / "spec/table.md").read_text().strip()
@@ -41,9 +48,16 @@ def table(config):
     if len(lines) < 3 or not lines[0].startswith("| Row |"):
         sys.exit(f"{folder}/spec/table.md is not a results table")
     where = source(config)
+    gds = measured_on_gds(config)
     rows = [lines[0] + " Source |", lines[1] + "---|"]
     for line in lines[2:]:
-        rows.append(line + (" |" if "not measured" in line else f" {where} |"))
+        about = line.split("|")[1].strip()
+        if "not measured" in line:
+            rows.append(line + " |")
+        elif about in gds:
+            rows.append(line + " drawn GDS |")
+        else:
+            rows.append(line + f" {where} |")
     return verdict, rows
 
 

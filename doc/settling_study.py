@@ -82,7 +82,8 @@ def main():
     missing = [cell for cell in DRAWN_LEAVES if extracted and not leaf(cell, True).is_file()]
     if missing:
         sys.exit(f"settling_study: no extraction of {', '.join(missing)} in {EXTRACTED}; run signoff extract first")
-    source = "the extracted leaves of the drawn core and the schematic bias generator" if extracted else "the schematic"
+    source = ("the extracted leaves of the drawn core and the schematic bias generator" if extracted
+              else "the schematic, whose drawn leaves carry no wire loads")
     jobs = int(os.environ.get("STUDY_JOBS", "2"))
     with tempfile.TemporaryDirectory() as folder:
         work = [(corner, cc, folder, extracted) for corner in kit.CORNERS for cc in CAPACITORS_PF]

@@ -71,8 +71,8 @@ The drawn core, each block alone and lr_core whole with its wiring (signoff/laur
 | unity-gain frequency of the whole drawn core with its wiring, 5 kOhm and 50 pF to mid-supply | at least 5 | 8.6007 | MHz | ss_hot vicm=0.2 | 8.6007 | 17.694 | met | extracted layout of lr_input, lr_summing, lr_classab, lr_output, lr_core |
 | follower phase margin of the whole drawn core with its wiring, 5 kOhm and 50 pF to mid-supply | at least 55 | 64.864 | deg | ff_cold vicm=vdd-0.2 | 64.864 | 84.222 | met | extracted layout of lr_input, lr_summing, lr_classab, lr_output, lr_core |
 | gain margin of the follower loop on the whole drawn core, 5 kOhm and 50 pF to mid-supply | at least 6 | 6.3647 | dB | ff_cold vicm=0.2 | 6.3647 | 8.9446 | met | extracted layout of lr_input, lr_summing, lr_classab, lr_output, lr_core |
-| N+ areas outside a well with a part farther than 20 um from every substrate tie (LU.b), drawn core | at most 0 | 0 |  | tt | 0 | 0 | met | extracted layout of lr_input, lr_summing, lr_classab, lr_output, lr_core |
-| gaps narrower than the wide-line space of Metal1 to Metal5 and TopMetal2, drawn core | at most 0 | 0 |  | tt | 0 | 0 | met | extracted layout of lr_input, lr_summing, lr_classab, lr_output, lr_core |
+| N+ areas outside a well with a part farther than 20 um from every substrate tie (LU.b), drawn core | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
+| gaps narrower than the wide-line space of Metal1 to Metal5 and TopMetal2, drawn core | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
 
 <!-- end of results -->
 
