@@ -3,13 +3,13 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/laurel_rail.toml
 
-.PHONY: all deps build gds signoff test pytest clean
+.PHONY: all deps build gds model signoff test pytest clean
 
 all: test
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice signoff; do \
+	@for tool in ngspice openvaf signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "missing kit: $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" >&2; exit 1; }
@@ -19,13 +19,13 @@ build: deps
 	$(PYTHON) doc/mirror_sizing.py > build/doc/mirror_sizing.rst.part
 	mv build/doc/mirror_sizing.rst.part build/doc/mirror_sizing.rst
 
-signoff: build gds
+signoff: build gds model
 	signoff run $(CONFIG)
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-test: build gds pytest
+test: build gds model pytest
 	@echo "open items, signoff/pending:"
 	@grep -v '^#' signoff/pending
 	@for config in $(CONFIGS); do \
@@ -37,6 +37,12 @@ test: build gds pytest
 gds: deps
 	mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/lr_core.py build/gds
+
+model: build/model/lr_amp.osdi
+
+build/model/lr_amp.osdi: model/lr_amp.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 clean:
 	rm -rf build
@@ -70,3 +76,30 @@ settling-study-extracted: deps gds
 	signoff extract $(CONFIG) lr_input lr_summing lr_classab lr_output
 	STUDY_JOBS=$${STUDY_JOBS:-4} $(PYTHON) doc/settling_study.py --extracted > build/doc/settling_study_extracted.rst
 	cp build/doc/settling_study_extracted.rst doc/settling_study_extracted.rst
+
+# datasheet records, run outside CI
+.PHONY: doc-deps datasheet-plots mirror-relation model-parameters
+doc-deps: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-doc.txt
+
+datasheet-plots: doc-deps gds model
+	$(PYTHON) doc/datasheet_plots.py
+
+mirror-relation: deps gds model
+	mkdir -p build/doc
+	$(PYTHON) doc/mirror_relation.py > build/doc/mirror_relation.rst
+	cp build/doc/mirror_relation.rst doc/mirror_relation.rst
+
+model-parameters: deps gds model
+	mkdir -p build/doc
+	signoff sim $(CONFIG) model_step -j 5
+	$(PYTHON) doc/model_parameters.py > build/doc/model_parameters.rst
+	cp build/doc/model_parameters.rst doc/model_parameters.rst
+
+.PHONY: distortion-transistors distortion-model
+distortion-transistors: deps gds
+	signoff extract $(CONFIG) lr_input lr_summing lr_classab lr_output
+	$(PYTHON) doc/distortion.py --transistors --output doc/distortion_transistors.rst
+
+distortion-model: model-parameters
+	$(PYTHON) doc/distortion.py --model --output doc/distortion_model.rst

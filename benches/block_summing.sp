@@ -19,7 +19,7 @@ incopy ncopy 0 {pair}
 xdut vdd 0 dnl dnr dpl dpr ncopy fl_top fl_bot gp gn vbp vbcp vbcn lr_summing
 
 * the class-AB control and its floating copy, each held at the amplifier's gate-to-gate drop at rest at tt
-* (1.91 V) at every corner; the cascodes' output resistance makes the current insensitive to it
+* (1.91 V, held as 1.9 V) at every corner; the cascodes' output resistance makes the current insensitive to it
 vctrl gp gn 1.9
 vfloat fl_top fl_bot 1.9
 

@@ -5,7 +5,8 @@
 xcp gn vabp gp vdd sg13_hv_pmos w=20u l=1u ng=2
 xcn gp vabn gn vss sg13_hv_nmos w=8u l=1u ng=2
 
-* floating source in the left branch: a copy of the control, so both branches sit at the same voltages
+* floating source in the left branch: the control's sizes on the same gate voltages; it splits its 30 uA
+* unlike the control (about 24 uA in xfp and 8 uA in xfn at mid-supply, tt)
 xfp fl_bot vabp fl_top vdd sg13_hv_pmos w=20u l=1u ng=2
 xfn fl_top vabn fl_bot vss sg13_hv_nmos w=8u l=1u ng=2
 

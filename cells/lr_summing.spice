@@ -5,7 +5,7 @@
 xtl dnl vbp vdd vdd sg13_hv_pmos w=90u l=2u ng=10
 xtr dnr vbp vdd vdd sg13_hv_pmos w=90u l=2u ng=10
 
-* half the nmos pair current from ncopy: up to 50 uA, sized wider than xtl to keep its vdsat in budget
+* half the nmos pair current from ncopy: up to 56 uA, sized wider than xtl to keep its vdsat in budget
 xkd ncopy ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=10
 xkl dnl ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=10
 xkr dnr ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=10
@@ -19,7 +19,7 @@ xpcr gp vbcp dnr vdd sg13_hv_pmos w=240u l=0.4u ng=24
 xncl fl_bot vbcn dpl vss sg13_hv_nmos w=240u l=0.45u ng=24
 xncr gn vbcn dpr vss sg13_hv_nmos w=240u l=0.45u ng=24
 
-* bottom mirror: up to 89 uA near vss, 180 um2 at 2 um hold it to 0.67 %, 0.63 mV at the input
+* bottom mirror: up to 87 uA near vss, 180 um2 at 2 um hold it to 0.67 %, 0.63 mV at the input
 xbl dpl fl_bot vss vss sg13_hv_nmos w=90u l=2u ng=10
 xbr dpr fl_bot vss vss sg13_hv_nmos w=90u l=2u ng=10
 

@@ -65,14 +65,15 @@ Faults of the plan
        ss at 125 C and 3.6 V (output saturation 24 mV from the edge at vdd - 0.2 V).
      - a row can fail unseen
      - The named crossings run once before the corners close, and a miss becomes a corner and row.
-     - Not run yet. Listed in signoff/pending as crossings.
+     - Run on the schematic (doc/crossings.rst, make crossings) and on the extracted leaves
+       (doc/crossings_extracted.rst, make crossings-extracted).
    * - R8
      - The model's settling row depends on what a mid-supply model leaves out. At ss_cold the step crosses from
        one pair to the other, and near pole ratios of 2.2 and 3.3 the settling time jumps.
      - can fail model_settling
-     - The model carries gm_in against the common mode, taken from the input block at each corner. The loop
-       bench prints the pole ratio.
-     - model_settling comes with the model and is listed in signoff/pending.
+     - The model carries each pair's gm against the common mode, taken from the input block at each corner,
+       and each pair's own path lag. The loop bench prints the pole ratio.
+     - model_settling at every corner (model_step, doc/model.rst). Met.
    * - R9
      - CPU time was counted without the faults and an analog configuration.
      - loses CI margin
@@ -104,12 +105,13 @@ Cases from the second reading
        most of the 1 V step, the jumps move.
      - can fail model_settling
      - doc/settling_study.rst sweeps both Miller capacitors from 4 pF to 11 pF at every corner with slewing and
-       every pole of the schematic. At the slow corners the falling edge jumps by 10 % to 17 % between 5 pF and
-       5.5 pF and between 7.25 pF and 7.75 pF (pole ratios near 2.6 to 3.0 and 4.3 to 4.6). The capacitors are
-       drawn at 6.25 pF, midway, so a 10 % spread each way stays clear of both jumps at every corner and moves
-       the worse edge smoothly, by at most 9 %, as the unity-gain frequency does.
-     - make settling-study, outside CI. The model's agreement comes with the model and is listed in
-       signoff/pending.
+       every pole of the schematic. In its first run, with wire loads on every leaf, the falling edge jumped by
+       10 % to 17 % at the slow corners between 5 pF and 5.5 pF and between 7.25 pF and 7.75 pF (pole ratios
+       near 2.6 to 3.0 and 4.3 to 4.6), and the capacitors were drawn at 6.25 pF, midway. The study as now
+       committed, without wire loads on the drawn leaves, puts those jumps at 5 to 5.25 pF and 6.75 to 7.25 pF.
+       The capacitors are now 6.1 pF, set on the extracted leaves (L1).
+     - make settling-study and make settling-study-extracted, outside CI, and model_settling at every
+       corner.
 
 Review of the first transistor cut
 ----------------------------------

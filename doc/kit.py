@@ -1,5 +1,6 @@
 """Plain ngspice runs of the laurel-rail schematic for the documentation scripts."""
 import os
+import re
 import subprocess
 import tempfile
 from pathlib import Path
@@ -44,3 +45,16 @@ def run(deck_lines, timeout=600):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
     return result.stdout
+
+
+def git(*arguments):
+    return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+
+
+def versions():
+    """signoff's and ngspice's version lines, for the records."""
+    signoff = subprocess.run(["signoff", "--version"], capture_output=True, text=True, check=True).stdout.strip()
+    match = re.search(r"ngspice-(\S+)", subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout)
+    if not match:
+        raise RuntimeError("ngspice -v printed no version")
+    return signoff, f"ngspice {match[1]}"

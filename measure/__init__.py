@@ -28,6 +28,18 @@ def _real_scalar(value, label):
     return value
 
 
+def _waveform(time, value):
+    time = _real_vector(time, "time")
+    value = _real_vector(value, "value")
+    if time.size != value.size:
+        raise MeasureError(f"time has {time.size} points and value {value.size}")
+    if time.size < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    return time, value
+
+
 from . import loop, pick, rawfile, settle  # noqa: E402
 
 __all__ = ["MeasureError", "loop", "pick", "rawfile", "settle"]

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import MeasureError, _real_scalar, _real_vector
+from . import MeasureError, _real_scalar, _real_vector, _waveform
 
 __all__ = ["MeasureError", "settling_time", "slew_rate"]
 
@@ -61,17 +61,6 @@ def slew_rate(time, value, t_edge, low_frac=0.1, high_frac=0.9):
     high_time, _ = _first_rise(time, level, high_frac, low_step)
     return float((high_frac - low_frac) * abs(swing) / (high_time - low_time))
 
-
-def _waveform(time, value):
-    time = _real_vector(time, "time")
-    value = _real_vector(value, "value")
-    if time.size != value.size:
-        raise MeasureError(f"time has {time.size} points and value {value.size}")
-    if time.size < 2:
-        raise MeasureError("a waveform needs at least two points")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not increasing")
-    return time, value
 
 
 def _edge_time(time, t_edge):

@@ -17,5 +17,5 @@ Fix
   Both cascodes were made 240 um wide and short (0.45 um NMOS, 0.4 um PMOS), which moves the poles at cn and cp
   well above the inner loop, and the cascode biases were re-centred (xdcp 16.5 um, xdcn 3.4 um) because the wide
   cascodes need less gate drive. The gain margin became 8.0 dB or more at every corner and common mode with the
-  first 7 pF capacitors, and 7.4 dB with the drawn 6.25 pF in the sign-off run named in README.md. The loop bench prints gain_margin_db, and the project row loop_gain_margin holds it at 6 dB
+  first 7 pF capacitors, and 6.42 dB with the drawn 6.1 pF on the extracted leaves in the sign-off run named in README.md. The loop bench prints gain_margin_db, and the project row loop_gain_margin holds it at 6 dB
   or more.

@@ -79,9 +79,11 @@ The drawn core, each block alone and lr_core whole with its wiring (signoff/laur
 In the first table, the last seven rows are the project's own: the output quiescent current at tt
 and, as a stretch row, at every corner, the class-AB control current over the input range, the saturation
 margin of the summing circuit and the output pair, start-up with the input near each rail and inside each pair
-hand-over, and the gain margin of the follower loop. Every row of the second table is the project's own. The
-model row is not measured because the Verilog-A model is not written yet, and it stands in signoff/pending
-with every other open item.
+hand-over, and the gain margin of the follower loop. Every row of the second table is the project's own. Open
+items stand in signoff/pending.
+
+The datasheet, doc/datasheet.rst, is the reference for integrating laurel-rail: ports, operating conditions,
+every row with its source, the typical curves, the behavioural model and the distortion record.
 
 ## Sign-off
 
@@ -103,8 +105,10 @@ lr_bias as a schematic. signoff/laurel_rail_core.toml (kind analog) checks DRC a
 lr_core, the kit rules LU.b and the wide-line space that the kit's deck leaves out, one row on each block alone,
 and the follower loop on the whole extracted core with its wiring.
 
-Both install the Python packages in requirements.txt with pip. ngspice 45, signoff and the IHP SG13G2 kit under
+Both install the Python packages in requirements.txt with pip and compile the Verilog-A model
+(model/lr_amp.va) with OpenVAF. ngspice 45, OpenVAF, signoff and the IHP SG13G2 kit under
 `$PDK_ROOT/ihp-sg13g2` must already be on the machine, and a run stops with an error naming what is missing.
+The documentation targets below also install requirements-doc.txt (matplotlib) for the plots.
 `.ci/run` installs make where it is missing, runs `make test` and prints how long it took.
 
 Longer sweeps are make targets whose output is committed with its generator, and they run outside CI:
@@ -118,6 +122,11 @@ Longer sweeps are make targets whose output is committed with its generator, and
 | `make crossings-extracted` | doc/crossings_extracted.rst, the same on the extracted leaves |
 | `make mirror-table` | doc/mirror_sizing.rst, which the sign-off compares with a fresh one |
 | `make core-plot` | doc/lr_core.png, the drawn core |
+| `make model-parameters` | doc/model_parameters.rst, the model's fitted parameters and its agreement at every corner |
+| `make distortion-model` | doc/distortion_model.rst, THD of the follower at 1 kHz on the model at every corner |
+| `make distortion-transistors` | doc/distortion_transistors.rst, the same on the extracted leaves at tt |
+| `make datasheet-plots` | doc/plots/, the datasheet's typical curves at tt |
+| `make mirror-relation` | doc/mirror_relation.rst, the mismatch relation beside 50-sample runs of every mirror |
 
 ## Ports
 
@@ -135,11 +144,12 @@ Longer sweeps are make targets whose output is committed with its generator, and
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; lr_bias, the one block not drawn, keeps estimated wire loads |
 | layout/ | the klayout.db script of the drawn core |
-| benches/ | plain ngspice testbenches, their post scripts and the command benches (iq_spread, headroom, kit_rules) |
-| measure/ | the raw-file and netlist readers, the loop, settling and worst-case measures, and the kit-rule measurement |
+| benches/ | plain ngspice testbenches, their post scripts and the command benches (iq_spread, headroom, kit_rules, model_step) |
+| model/ | the Verilog-A model, its characterisation decks and fitting code, and the distortion deck |
+| measure/ | the raw-file and netlist readers, the loop, settling, distortion and worst-case measures, and the kit-rule measurement |
 | signoff/ | the two configurations, the locked limits and the open items |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review, mirror sizing, settling studies, crossings, the core plot and notes on design failures |
+| doc/ | datasheet, porting note, model, design review, mirror sizing and relation, settling studies, crossings, distortion records, plots and notes on design failures |
 
 The top cell lr_amp holds lr_core and lr_bias, and lr_core holds lr_input, lr_summing, lr_classab and lr_output.
 The benches include lr_amp and lr_core, and signoff supplies the leaf cells, from their extraction where drawn.
@@ -149,6 +159,11 @@ never by a device name.
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with every row, its source and the typical curves (doc/plots/)
+- doc/porting.rst: what a port to another kit must revisit, and why the design is as it is
+- doc/model.rst and doc/model_parameters.rst: the Verilog-A model, its characterisation and agreement
+- doc/distortion_model.rst and doc/distortion_transistors.rst: THD at 1 kHz on the model and on transistors
+- doc/mirror_relation.rst: the mismatch relation's prediction beside the 50-sample runs
 - doc/design_review.rst: the faults of the plan, their fixes and the runs that cover them
 - doc/mirror_sizing.rst: every mirror of the summing and class-AB paths against the first-order mismatch relation
 - doc/settling_study.rst and doc/settling_study_extracted.rst: follower settling against the Miller capacitors,

@@ -11,4 +11,6 @@ The raw files are waveforms, so none is committed. The `cases` fixture in `tests
 | rc_ascii.raw | ascii | the AC plot, then the transient plot |
 | rc_pair.raw | binary | AC sweep with 1 kOhm, then with 2 kOhm |
 
+The deck `thd_tones.cir` sums three sine sources into 1.65 V + 1.45 V sin(1 kHz) + 1 mV sin(2 kHz, 30 degrees) + 0.3 mV sin(3 kHz, 70 degrees), with a pulse train into an RC beside it that makes ngspice's time points uneven, from 28 ps to 2 us. `tests/test_thd.py` runs it once for each test session into a temporary folder and measures thd_tones.raw, the transient of v(out) over 3 ms.
+
 The script `kit_rules_cases.py` draws the GDS cases of the kit-rule measurement with klayout.db, each with a known count of LU.b and wide-line space violations, and three layouts that the measurement must refuse. GDS is never committed, so `tests/test_kit_rules.py` runs the script into a temporary folder for each test session, and the script refuses a folder inside the checkout.
