@@ -106,7 +106,7 @@ def characterise(run_dir, header, netlist, vdd):
     parameters = dict(gm_parameters)
     parameters.update(stage)
     parameters.update({
-        "vos": stage_input["vos"], "knee": stage_input["knee"], "slew_rise": slews["rise"], "slew_fall": slews["fall"],
+        "vos": stage_input["vos"], "sharpness": stage_input["sharpness"], "slew_rise": slews["rise"], "slew_fall": slews["fall"],
         "knee_high": knee_high, "slope_high": slope_high, "knee_low": knee_low, "slope_low": slope_low, "rout": rout,
         "noise_white": noise_white, "noise_corner": noise_corner, "iq": iq,
     })

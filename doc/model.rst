@@ -23,7 +23,7 @@ L(v) = 1 / (1 + exp(-v)):
          - g_{p,mid} L\left(\frac{v_{cm} - v_{high}}{w_{high}}\right)
 
 The pairs' current saturates at the slewing current of each direction, I = SR cc, with a knee of fitted
-sharpness k:
+sharpness k (sharpness):
 
 .. math::
 
@@ -68,7 +68,7 @@ writes no cache. The fitting code is model/fit.py.
      - Parameters
    * - model/input_block.sp
      - lr_input with lr_bias, fold nodes held at their rest voltages
-     - each pair's gm over the whole common-mode range (dc sweeps 2 mV apart), the knee from the fold-node
+     - each pair's gm over the whole common-mode range (dc sweeps 2 mV apart), the knee's sharpness from the fold-node
        currents against the difference from -1 V to 1 V, each pair's own lag from its transadmittance at
        10 MHz, vos from the imbalance at zero difference
    * - model/second_stage.sp
@@ -116,8 +116,8 @@ commit 9e52689 with the model added:
      - ff_cold, rising edge
      - The transistors' 40 MHz ring after the slew peaks at 1.23 mV and crosses the band, the model's at
        0.14 mV does not. The input stage's own current against the difference is sharper than tanh (a fitted
-       knee of 3.1 to 3.4, where tanh fits 2.8), which the next version carries.
-   * - knee fitted from the input stage
+       sharpness of 3.1 to 3.4, where tanh fits 2.8), which the next version carries.
+   * - knee sharpness fitted from the input stage
      - 8.45 %
      - ff_hot, falling edge
      - The transistors' falling edge undershoots by 9.7 mV while the summing branch recovers

@@ -98,17 +98,17 @@ def input_stage(common_mode_plots, difference_plot, ac_plot, vdd):
     return {
         "vcm": vcm, "gm_in": gm_in, "gm_n": gm_n, "gm_p": gm_p, "drive": drive, "gm_char": gm_mid,
         "gm_n_char": drive["dnl"] - drive["dnr"], "gm_p_char": drive["dpl"] - drive["dpr"],
-        "rise": rise, "fall": fall, "vos": float(-imbalance / gm_mid), "knee": fit_knee(difference, signal),
+        "rise": rise, "fall": fall, "vos": float(-imbalance / gm_mid), "sharpness": fit_sharpness(difference, signal),
         **pair_lags(ac_plot),
     }
 
 
-def knee_curve(x, knee):
-    return x / (1 + np.abs(x) ** knee) ** (1 / knee)
+def knee_curve(x, sharpness):
+    return x / (1 + np.abs(x) ** sharpness) ** (1 / sharpness)
 
 
-def fit_knee(difference, signal):
-    """Sharpness of the pairs' saturation, i = gm vd / (1 + |gm vd / I|^knee)^(1 / knee), from both directions."""
+def fit_sharpness(difference, signal):
+    """Sharpness of the pairs' saturation, i = gm vd / (1 + |gm vd / I|^sharpness)^(1 / sharpness), from both directions."""
     centre = int(np.argmin(np.abs(difference)))
     slope = (signal[centre + 1] - signal[centre - 1]) / (difference[centre + 1] - difference[centre - 1])
     if slope <= 0 or signal[-1] <= 0 or signal[0] >= 0:
@@ -116,7 +116,7 @@ def fit_knee(difference, signal):
     x = np.concatenate([slope * difference[difference > 0] / signal[-1], slope * difference[difference < 0] / -signal[0]])
     y = np.concatenate([signal[difference > 0] / signal[-1], signal[difference < 0] / -signal[0]])
     candidates = np.linspace(1.0, 6.0, 501)
-    errors = [float(np.sum((knee_curve(x, knee) - y) ** 2)) for knee in candidates]
+    errors = [float(np.sum((knee_curve(x, sharpness) - y) ** 2)) for sharpness in candidates]
     return float(candidates[int(np.argmin(errors))])
 
 

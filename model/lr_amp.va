@@ -25,7 +25,7 @@ module lr_amp_va(vdd, vss, inp, inn, out, ibias);
     // Miller integrator: slewing in each direction, dominant pole
     parameter real slew_rise = 8e6 from (0:inf);
     parameter real slew_fall = 8e6 from (0:inf);
-    parameter real knee = 2 from [1:inf);
+    parameter real sharpness = 2 from [1:inf);
     parameter real cc = 12e-12 from (0:inf);
     parameter real a0 = 1e5 from (1:inf);
 
@@ -96,9 +96,9 @@ module lr_amp_va(vdd, vss, inp, inn, out, ibias);
         i_rise = slew_rise * cc;
         i_fall = slew_fall * cc;
         if (vd >= 0)
-            i_stage = gm * vd / pow(1 + pow(gm * vd / i_rise, knee), 1 / knee);
+            i_stage = gm * vd / pow(1 + pow(gm * vd / i_rise, sharpness), 1 / sharpness);
         else
-            i_stage = gm * vd / pow(1 + pow(-gm * vd / i_fall, knee), 1 / knee);
+            i_stage = gm * vd / pow(1 + pow(-gm * vd / i_fall, sharpness), 1 / sharpness);
 
         // each pair's share of the current, delayed through its own path
         I(path_n) <+ (V(path_n) + ddt(tau_n * V(path_n))) / r_path - i_stage * gm_n / gm;

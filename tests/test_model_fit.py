@@ -30,10 +30,10 @@ def common_mode_plots(gm_n, gm_p, offset_current=0.0):
     return plots
 
 
-def difference_plot(knee=3.0, current=106e-6, gm=1000e-6):
+def difference_plot(sharpness=3.0, current=106e-6, gm=1000e-6):
     difference = np.round(np.linspace(-1, 1, 201), 12)
     x = gm * difference / current
-    signal = current * fit.knee_curve(x, knee)
+    signal = current * fit.knee_curve(x, sharpness)
     vectors = {"v(v-sweep)": difference, "i(vdnl)": signal / 4, "i(vdnr)": -signal / 4,
                "i(vdpl)": signal / 4, "i(vdpr)": -signal / 4}
     return Plot("test", "DC transfer characteristic", "", vectors)
@@ -77,13 +77,13 @@ def test_swapped_pairs_move_the_hand_overs_plateaus():
     assert found["gp_low"] < 0.5 * PAIRS["gp_low"]
 
 
-def test_input_stage_reads_drive_lags_knee_and_offset():
+def test_input_stage_reads_drive_lags_sharpness_and_offset():
     gm_n, gm_p = fit.pair_curves(pair_point(PAIRS), VCM)
-    stage = fit.input_stage(common_mode_plots(gm_n, gm_p, offset_current=1e-6), difference_plot(knee=3.0),
+    stage = fit.input_stage(common_mode_plots(gm_n, gm_p, offset_current=1e-6), difference_plot(sharpness=3.0),
                             ac_plot(), VDD)
     assert stage["gm_n_char"] == pytest.approx(np.interp(VDD / 2, VCM, gm_n), rel=1e-6)
     assert stage["gm_p_char"] == pytest.approx(np.interp(VDD / 2, VCM, gm_p), rel=1e-6)
-    assert stage["knee"] == pytest.approx(3.0, abs=0.05)
+    assert stage["sharpness"] == pytest.approx(3.0, abs=0.05)
     assert stage["tau_in_n"] == pytest.approx(1.1e-9, rel=0.01)
     assert stage["tau_in_p"] == pytest.approx(0.6e-9, rel=0.01)
     # 1 uA too much at dnl is nulled by a negative input offset of 1 uA over gm
@@ -92,16 +92,16 @@ def test_input_stage_reads_drive_lags_knee_and_offset():
     assert stage["fall"]["dnl"] == pytest.approx(-106e-6 / 4, rel=0.01)
 
 
-def test_knee_of_tanh_and_of_a_hard_limit_differ():
-    tanh_plot = difference_plot(knee=3.0)
+def test_sharpness_of_tanh_and_of_a_hard_limit_differ():
+    tanh_plot = difference_plot(sharpness=3.0)
     signal = 106e-6 * np.tanh(1000e-6 * tanh_plot["v(v-sweep)"] / 106e-6)
     for node, sign in zip(fit.FOLD_NODES, (1, -1, 1, -1)):
         tanh_plot.vectors[f"i(v{node})"] = sign * signal / 4
-    tanh_knee = fit.fit_knee(tanh_plot["v(v-sweep)"], signal)
-    assert 2.5 < tanh_knee < 3.1
-    hard = difference_plot(knee=6.0)
+    tanh_sharpness = fit.fit_sharpness(tanh_plot["v(v-sweep)"], signal)
+    assert 2.5 < tanh_sharpness < 3.1
+    hard = difference_plot(sharpness=6.0)
     signal_hard = 4 * hard["i(vdnl)"]
-    assert fit.fit_knee(hard["v(v-sweep)"], signal_hard) > 5.5
+    assert fit.fit_sharpness(hard["v(v-sweep)"], signal_hard) > 5.5
 
 
 def test_stage_recovered_within_three_percent():
