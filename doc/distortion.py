@@ -242,7 +242,9 @@ def _commit():
         return result.stdout if result.returncode == 0 else ""
 
     commit = git("rev-parse", "--short", "HEAD").strip() or "unknown"
-    changed = sorted({line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines() if line})
+    # the files a run reads: the drawn leaves come from layout/ through the extraction, the model from model_step
+    inputs = ["model", "measure", "benches", "cells", "layout", "signoff", "doc/distortion.py", "doc/kit.py"]
+    changed = sorted({line[3:] for line in git("status", "--porcelain", "--", *inputs).splitlines() if line})
     return commit + (f" with uncommitted changes in {', '.join(changed)}" if changed else "")
 
 
