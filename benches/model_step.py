@@ -80,9 +80,9 @@ def characterise(run_dir, header, netlist, vdd):
     knee_low, slope_low = fit.fit_rail(rail_points[~upper, 0], rail_points[~upper, 1], rail_gain, vdd, False)
 
     slews = {}
-    for direction, start in (("rise", vdd / 2 - 0.5), ("fall", vdd / 2 + 0.5)):
+    # each transient starts on its step's start level, held by the stage deck
+    for direction, swing in (("rise", 1.0), ("fall", -1.0)):
         transient = plots(run_dir / f"stage_{direction}.raw", 1)[0]
-        swing = 1.0 if direction == "rise" else -1.0
         slews[direction] = fit.slew_rate(transient[transient.scale].real, transient["v(out)"].real,
                                          transient["v(out)"].real[0], swing)
 
@@ -106,7 +106,8 @@ def characterise(run_dir, header, netlist, vdd):
     parameters = dict(gm_parameters)
     parameters.update(stage)
     parameters.update({
-        "vos": stage_input["vos"], "sharpness": stage_input["sharpness"], "slew_rise": slews["rise"], "slew_fall": slews["fall"],
+        "vos": stage_input["vos"], "sharpness": stage_input["sharpness"],
+        "slew_rise": slews["rise"], "slew_fall": slews["fall"],
         "knee_high": knee_high, "slope_high": slope_high, "knee_low": knee_low, "slope_low": slope_low, "rout": rout,
         "noise_white": noise_white, "noise_corner": noise_corner, "iq": iq,
     })
