@@ -29,8 +29,8 @@ xswp swp vswp sp sp sg13_hv_pmos w=160u l=0.5u ng=16
 xmsd swn swn vdd vdd sg13_hv_pmos w=68u l=2u ng=8
 xmsb spb swn vdd vdd sg13_hv_pmos w=68u l=2u ng=8
 
-* pmos switch current into the nmos boost tail, 1:1 like the pmos boost, so the ugf plateaus near the rails sit
-* within 7 % of the one at mid-supply at every corner
+* pmos switch current into the nmos boost tail, 1:1 like the pmos boost; the fitted gm_in plateaus then sit 9 % to
+* 10 % below mid-supply near vss and 7 % to 12 % above it near vdd over the corners (doc/model_parameters.rst)
 xmpd swp swp vss vss sg13_hv_nmos w=25u l=2u ng=4
 xmpb snb swp vss vss sg13_hv_nmos w=25u l=2u ng=4
 

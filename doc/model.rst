@@ -76,8 +76,8 @@ writes no cache. The fitting code is model/fit.py.
        with the input stage's own mid-supply gm and fully steered currents
      - a0, cc, the pole pair and both path lags (ac through each pair's fold nodes alone), the slew rates
        (10 % to 90 % of 1 V from the step's start levels), the knees and slopes toward each rail (open-loop
-       gain at 10 Hz with the output held 50 mV to 400 mV from each rail, where ln(1/s - 1) is a line in the
-       logarithm of the distance)
+       gain at 10 Hz with the output held about 50 mV to 400 mV from each rail and each point taken at
+       the output's own operating point, where ln(1/s - 1) is a line in the logarithm of the distance)
    * - benches/noise.sp, own control section
      - lr_amp as a follower
      - noise_white and noise_corner from the .noise spectrum from 10 Hz to 1 MHz, iq from its operating point

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from measure import MeasureError, _real_scalar, _real_vector
+from measure import MeasureError, _real_scalar, _real_vector, loop
 
 FOLD_NODES = ("dnl", "dnr", "dpl", "dpr")
 LOAD_OHM = 5e3
@@ -196,18 +196,6 @@ def stage_model(frequency, gm, a0, cc, f_pair, q_pair, rout, tau=0.0, gm_mid=Non
     return integrator * pair * output_filter(frequency, rout)
 
 
-def unity_crossing(frequency, gain):
-    magnitude = np.abs(gain)
-    below = np.flatnonzero(magnitude < 1)
-    if below.size == 0 or below[0] == 0:
-        raise MeasureError("the open-loop gain never crosses unity from above")
-    k = int(below[0])
-    fraction = math.log(magnitude[k - 1]) / math.log(magnitude[k - 1] / magnitude[k])
-    log_f = math.log(frequency[k - 1]) + fraction * math.log(frequency[k] / frequency[k - 1])
-    phase = np.unwrap(np.angle(gain))
-    return math.exp(log_f), float(np.degrees(phase[k - 1] + fraction * (phase[k] - phase[k - 1])))
-
-
 def _response(frequency, gain, label):
     gain = np.asarray(gain)
     if gain.shape != frequency.shape or not np.all(np.isfinite(gain)):
@@ -231,7 +219,7 @@ def fit_stage(frequency, gain_n, gain_p, gm_n, gm_p, rout):
     gain_p = _response(frequency, gain_p, "pmos path")
     gain = gain_n + gain_p
     gm = gm_n + gm_p
-    ugf, _ = unity_crossing(frequency, gain)
+    ugf = loop.loop_figures(frequency, gain)["ugf_hz"]
     used = (frequency >= ugf / 10) & (frequency <= 6 * ugf)
     if used.sum() < 10:
         raise MeasureError("fewer than 10 points around the unity-gain frequency")
@@ -258,11 +246,11 @@ def fit_stage(frequency, gain_n, gain_p, gm_n, gm_p, rout):
     cc, f_pair, q_pair, tau_n, tau_p = (math.exp(item) for item in best)
     model = (stage_model(frequency, gm_n, a0, cc, f_pair, q_pair, rout, tau_n, gm)
              + stage_model(frequency, gm_p, a0, cc, f_pair, q_pair, rout, tau_p, gm))
-    model_ugf, model_phase = unity_crossing(frequency, model)
-    _, measured_phase = unity_crossing(frequency, gain)
+    fitted = loop.loop_figures(frequency, model)
+    measured = loop.loop_figures(frequency, gain)
     return ({"a0": a0, "cc": cc, "f_pair": f_pair, "q_pair": q_pair, "tau_n": tau_n, "tau_p": tau_p},
-            {"ugf_hz": ugf, "model_ugf_hz": model_ugf, "pm_deg": 180 + measured_phase,
-             "model_pm_deg": 180 + model_phase, "rms_log_error": math.sqrt(value / (3 * weight.sum()))})
+            {"ugf_hz": ugf, "model_ugf_hz": fitted["ugf_hz"], "pm_deg": measured["pm_deg"],
+             "model_pm_deg": fitted["pm_deg"], "rms_log_error": math.sqrt(value / (3 * weight.sum()))})
 
 
 def slew_rate(time, value, start, swing=1.0):

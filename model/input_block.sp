@@ -3,8 +3,6 @@ laurel-rail model characterisation, input stage alone
 .include benches/reference.spice
 
 .param vdd = 3.3
-.param vd_small = 1m
-.param vd_large = 1
 .csparam vdd_final = {vdd}
 
 vdd vdd 0 {vdd}

@@ -50,7 +50,7 @@ bnr 0 dnr i = v(kick) > 0 ? v(kick) * rise_dnr : -v(kick) * fall_dnr
 bpl 0 dpl i = v(kick) > 0 ? v(kick) * rise_dpl : -v(kick) * fall_dpl
 bpr 0 dpr i = v(kick) > 0 ? v(kick) * rise_dpr : -v(kick) * fall_dpr
 
-* a current into dnr holds the output at vset for dc only; the 1 F capacitor freezes it in transient
+* a current into dnr holds the output near vset for dc only; the 1 F capacitor freezes it in transient
 vset set 0 {vset}
 rhold out held 1g
 chold held 0 1
@@ -69,18 +69,20 @@ ac dec 40 1 1g
 write stage_ac_p.raw v(out)
 alter @vsign[acmag] = 1
 
-* open-loop gain at 10 Hz with the output held near each rail
+* open-loop gain at 10 Hz with the output held near each rail; the hold leaves up to 30 mV of error,
+* so each point is printed at the output's own operating point, never at vset
 foreach offset 0.4 0.3 0.2 0.15 0.1 0.07 0.05
   let level = vdd_final - $offset
   set level = $&level
-  alter vset dc = $level
-  ac lin 1 10 10
-  let rail_gain = mag(v(out))
-  echo rail_point $level $&rail_gain
-  alter vset dc = $offset
-  ac lin 1 10 10
-  let rail_gain = mag(v(out))
-  echo rail_point $offset $&rail_gain
+  foreach target $level $offset
+    alter vset dc = $target
+    op
+    let held = v(out)
+    set held = $&held
+    ac lin 1 10 10
+    let rail_gain = mag(v(out))
+    echo rail_point $held $&rail_gain
+  end
 end
 
 * slewing from the step's start levels, the pairs fully steered 10 ns after 100 ns
