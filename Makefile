@@ -3,13 +3,13 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/laurel_rail.toml
 
-.PHONY: all deps build gds model signoff test pytest clean
+.PHONY: all deps build gds model logic signoff test pytest clean
 
 all: test
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice openvaf signoff; do \
+	@for tool in ngspice openvaf signoff iverilog vvp yosys; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "missing kit: $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" >&2; exit 1; }
@@ -19,13 +19,13 @@ build: deps
 	$(PYTHON) doc/mirror_sizing.py > build/doc/mirror_sizing.rst.part
 	mv build/doc/mirror_sizing.rst.part build/doc/mirror_sizing.rst
 
-signoff: build gds model
+signoff: build gds model logic
 	signoff run $(CONFIG)
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-test: build gds model pytest
+test: build gds model logic pytest
 	@echo "open items, signoff/pending:"
 	@grep -v '^#' signoff/pending
 	@for config in $(CONFIGS); do \
@@ -43,6 +43,13 @@ model: build/model/lr_amp.osdi
 build/model/lr_amp.osdi: model/lr_amp.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# the clock logic compiled for ngspice's d_cosim, which loads it through Icarus
+logic: build/logic/chop_clock_bench
+
+build/logic/chop_clock_bench: benches/chop_clock_bench.sv logic/lr_chop_clock.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
 
 clean:
 	rm -rf build

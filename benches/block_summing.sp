@@ -16,7 +16,7 @@ idpl vdd dpl {pair}
 idpr vdd dpr {pair}
 incopy ncopy 0 {pair}
 
-xdut vdd 0 dnl dnr dpl dpr ncopy fl_top fl_bot gp gn vbp vbcp vbcn lr_summing
+xdut vdd 0 dnl dnr dpl dpr ncopy fl_top fl_bot gp gn vbp vbcp vbcn dnl dnr dpl dpr lr_summing
 
 * the class-AB control and its floating copy, each held at the amplifier's gate-to-gate drop at rest at tt
 * (1.91 V, held as 1.9 V) at every corner; the cascodes' output resistance makes the current insensitive to it

@@ -6,7 +6,7 @@ vdnl in_dnl dnl 0
 vdnr in_dnr dnr 0
 vdpl in_dpl dpl 0
 vdpr in_dpr dpr 0
-xsum vdd vss dnl dnr dpl dpr ncopy fl_top fl_bot gp gn vbp vbcp vbcn lr_summing
+xsum vdd vss dnl dnr dpl dpr ncopy fl_top fl_bot gp gn vbp vbcp vbcn dnl dnr dpl dpr lr_summing
 
 * control current: xcp and xcn are the only paths from gp into lr_classab
 xab vdd vss fl_top fl_bot ab_gp gn vbp vbn lr_classab

@@ -53,7 +53,10 @@ COLUMN_NETS = [
     ("vbtn", 0.4), ("ncopy", 0.4), ("vswp", 0.4), ("fl_top", 0.4), ("vswn", 0.4), ("fl_bot", 0.4),
     ("inp", 0.4), ("sn", 0.4), ("inn", 0.4), ("snb", 0.4), ("sp", 0.4), ("spb", 0.4), ("swn", 0.4),
     ("swp", 0.4), ("vabp", 0.4), ("vabn", 0.4), ("vs1", 0.4), ("vs2", 0.4),
+    ("cpl", 0.4), ("cnl", 0.4), ("cpr", 0.4), ("cnr", 0.4),
 ]
+# cascode sources and the fold nodes that lr_core joins them to
+FOLDS = {"cpl": "dnl", "cpr": "dnr", "cnl": "dpl", "cnr": "dpr"}
 COLUMNS = {}
 _x = CHANNEL_X
 for _net, _width in COLUMN_NETS:
@@ -334,12 +337,12 @@ def draw_summing():
     top = crossed(sheet, "n", 0.0, 0.0, mirror, (1, 2.0, 9.0), "vss", ["dpl", None, "dpr"], ["fl_bot"])
 
     # cascodes
-    left, right = (6, 0.45, 10.0, "fl_bot", "vbcn", "dpl"), (6, 0.45, 10.0, "gn", "vbcn", "dpr")
+    left, right = (6, 0.45, 10.0, "fl_bot", "vbcn", "cnl"), (6, 0.45, 10.0, "gn", "vbcn", "cnr")
     top = block(sheet, "n", 0.0, top + 2.0, palindrome([left, right, right, left]), "vss",
-                ["dpl", "fl_bot", "gn", "dpr"], ["vbcn"])
-    left, right = (6, 0.4, 10.0, "fl_top", "vbcp", "dnl"), (6, 0.4, 10.0, "gp", "vbcp", "dnr")
+                ["cnl", "fl_bot", "gn", "cnr"], ["vbcn"])
+    left, right = (6, 0.4, 10.0, "fl_top", "vbcp", "cpl"), (6, 0.4, 10.0, "gp", "vbcp", "cpr")
     top = block(sheet, "p", 0.0, top + 2.5, palindrome([left, right, right, left]), "vdd",
-                ["dnl", "fl_top", "gp", "dnr"], ["vbcp"])
+                ["cpl", "fl_top", "gp", "cpr"], ["vbcp"])
 
     # fixed top sources, then the copies of half the nmos pair current
     sources = [(1, 2.0, 9.0, "dnl", "vbp", "vdd"), (1, 2.0, 9.0, "dnr", "vbp", "vdd")] * 5
@@ -350,7 +353,7 @@ def draw_summing():
     cover(sheet, "tgo", ["activ"], 0.7)
 
     sheet.finish(["vdd", "vss", "dnl", "dnr", "dpl", "dpr", "ncopy", "fl_top", "fl_bot", "gp", "gn",
-                  "vbp", "vbcp", "vbcn"])
+                  "vbp", "vbcp", "vbcn", "cpl", "cpr", "cnl", "cnr"])
     return sheet
 
 
@@ -423,6 +426,17 @@ def draw_core(leaves):
         if users[net] > 1:
             x, size = COLUMNS[net]
             sheet.box("m3", x - size / 2, low, x + size / 2, high)
+
+    # each cascode source joined to its fold node by a metal4 run at the cascode row
+    for source, fold in FOLDS.items():
+        y = spans[source][0]
+        low, high = spans[fold]
+        x_fold, size = COLUMNS[fold]
+        sheet.box("m3", x_fold - size / 2, min(low, y - 0.2), x_fold + size / 2, max(high, y + 0.2))
+        x_source = COLUMNS[source][0]
+        sheet.box("m4", x_fold, y - 0.2, x_source, y + 0.2)
+        for x in (x_fold, x_source):
+            sheet.via(x, y, "m3", "m4")
 
     # port labels over the leaves' own tracks
     for port in ["vdd", "vss", "inp", "inn", "out", "vbp", "vbcp", "vbcn", "vbn", "vbtp", "vbtn", "vswp", "vswn"]:

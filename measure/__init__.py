@@ -40,6 +40,6 @@ def _waveform(time, value):
     return time, value
 
 
-from . import loop, pick, rawfile, settle  # noqa: E402
+from . import chop, chopnoise, loop, pick, rawfile, settle  # noqa: E402
 
-__all__ = ["MeasureError", "loop", "pick", "rawfile", "settle"]
+__all__ = ["MeasureError", "chop", "chopnoise", "loop", "pick", "rawfile", "settle"]

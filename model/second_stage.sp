@@ -28,7 +28,7 @@ vin src 0 {vdd/2}
 rsrcp src inp 1k
 rsrcn src inn 1k
 xin vdd 0 inp inn dnl dnr dpl dpr ncopy vbtp vbtn vswp vswn lr_input
-xsum vdd 0 dnl dnr dpl dpr ncopy fl_top fl_bot gp gn vbp vbcp vbcn lr_summing
+xsum vdd 0 dnl dnr dpl dpr ncopy fl_top fl_bot gp gn vbp vbcp vbcn dnl dnr dpl dpr lr_summing
 xab vdd 0 fl_top fl_bot gp gn vbp vbn lr_classab
 xout vdd 0 gp gn out dnr dpr lr_output
 

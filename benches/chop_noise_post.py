@@ -1,0 +1,169 @@
+import math
+import os
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import MeasureError, chopnoise, netlist, rawfile, runlog  # noqa: E402
+
+FCHOP = re.compile(r"^fchop_hz = (\S+)$")
+VARIABLE = re.compile(rb"^(\s*\d+\s+)(\S+)(.*)$")
+PLOT = "noise spectral density curves"
+FREQUENCIES = (("10", 10.0), ("100k", 100e3))
+
+
+def chop_frequency(log):
+    found = [match.group(1) for line in log.read_text(errors="replace").splitlines()
+             if (match := FCHOP.match(line.strip()))]
+    if len(found) != 1:
+        raise MeasureError(f"{log.name} holds {len(found)} lines 'fchop_hz = number', exactly one expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{log.name}: fchop_hz = {found[0]} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{log.name}: fchop_hz = {found[0]} is not a chop frequency")
+    return value
+
+
+def read_noise(path):
+    # psp lists its flicker source twice, the first one at zero, and read_raw refuses a repeated
+    # name, so every repeat is renamed NAME#2 and so on in a copy before reading
+    data = path.read_bytes()
+    renamed = unique_names(data)
+    if renamed == data:
+        return rawfile.read_raw(path)
+    with tempfile.TemporaryDirectory() as folder:
+        copy = Path(folder) / path.name
+        copy.write_bytes(renamed)
+        return rawfile.read_raw(copy)
+
+
+def unique_names(data):
+    ends = [index for index in (data.find(b"\nBinary:\n"), data.find(b"\nValues:\n")) if index >= 0]
+    start = data.find(b"\nVariables:\n")
+    if not ends or start < 0 or start > min(ends):
+        return data
+    end = min(ends)
+    lines = data[start + len(b"\nVariables:\n"):end].split(b"\n")
+
+    seen = {}
+    for index, line in enumerate(lines):
+        match = VARIABLE.match(line)
+        if not match:
+            continue
+        name = match.group(2).lower()
+        seen[name] = seen.get(name, 0) + 1
+        if seen[name] > 1:
+            lines[index] = match.group(1) + match.group(2) + b"#%d" % seen[name] + match.group(3)
+    return data[:start + len(b"\nVariables:\n")] + b"\n".join(lines) + data[end:]
+
+
+def real_vector(plot, name):
+    if name not in plot:
+        raise MeasureError(f"chop_noise.raw has no vector {name}")
+    vector = np.asarray(plot[name])
+    if vector.dtype.kind != "f":
+        raise MeasureError(f"{name} is not real, so the plot is not a noise density")
+    if not np.all(np.isfinite(vector)) or np.any(vector < 0):
+        raise MeasureError(f"{name} holds nan, inf or a negative value, so it is not a noise density")
+    return vector
+
+
+def device_totals(plot):
+    # a device's total density is the vector that its own sources extend with _name
+    names = [name for name in plot.vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    return {name[len("onoise_"):]: real_vector(plot, name) for name in names
+            if any(other.startswith(name + "_") for other in names)}
+
+
+def place(device):
+    # kit devices are named like n.xdut.xcore.xin.xn1.nsg13_hv_nmos, the block and its instance
+    parts = device.split(".")
+    if len(parts) < 5 or parts[1:3] != ["xdut", "xcore"]:
+        return None, None
+    return parts[3], parts[4] if len(parts) > 5 else None
+
+
+def cascode_names(cells):
+    names = set()
+    for model in netlist.MOS_MODELS:
+        for gate in ("vbcp", "vbcn"):
+            names.update(device.name for device in netlist.kit_devices(cells, "lr_summing", model, gate=gate))
+    if not names:
+        raise MeasureError("lr_summing has no device with its gate on vbcp or vbcn")
+    return names
+
+
+def shares(plot, cascodes):
+    freq = real_vector(plot, plot.scale)
+    input_density = real_vector(plot, "inoise_spectrum")
+    output_density = real_vector(plot, "onoise_spectrum")
+    totals = device_totals(plot)
+    if not totals:
+        raise MeasureError("chop_noise.raw holds no device densities")
+    if np.any(input_density == 0) or np.any(output_density == 0):
+        raise MeasureError("the input or output density is zero, so the gain to the output is unknown")
+
+    # the device totals must make up the whole output noise at every frequency
+    listed = sum(total ** 2 for total in totals.values())
+    error = np.abs(listed / output_density ** 2 - 1)
+    if np.any(error > 0.01):
+        worst = int(np.argmax(error))
+        raise MeasureError(f"device densities add up to {math.sqrt(listed[worst]):.4g} V/rtHz at {freq[worst]:.4g} Hz, "
+                           f"the output to {output_density[worst]:.4g}")
+
+    # the cascodes are found by their gates in the netlist that was simulated, drawn or not
+    places = {device: place(device) for device in totals}
+    missing = sorted(name for name in cascodes if ("xsum", name) not in places.values())
+    if missing:
+        raise MeasureError(f"cascodes {', '.join(missing)} of cells.spice have no noise density under xdut.xcore.xsum")
+    inputs = {device for device, (block, _) in places.items() if block == "xin"}
+    summing = {device for device, (block, name) in places.items() if block == "xsum" and name not in cascodes}
+    if not inputs or not summing:
+        raise MeasureError(f"found {len(inputs)} modulated devices under xdut.xcore.xin and {len(summing)} under "
+                           "xdut.xcore.xsum, at least one each expected")
+
+    # each device is referred to the input by the gain at each frequency
+    gain = output_density / input_density
+    referred = {device: (total / gain) ** 2 for device, total in totals.items()}
+    modulated = sum(referred[device] for device in sorted(inputs | summing))
+    unmodulated = sum(referred[device] for device in sorted(set(referred) - inputs - summing))
+    return freq, modulated, unmodulated, input_density ** 2
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        runlog.require_true_operating_point(run_dir / "run.log")
+        fchop = chop_frequency(run_dir / "run.log")
+        cascodes = cascode_names(run_dir / "cells.spice")
+        plots = read_noise(run_dir / "chop_noise.raw")
+        if len(plots) != 1:
+            raise MeasureError(f"chop_noise.raw holds {len(plots)} plots, one expected")
+        if plots[0].name.lower() != PLOT:
+            raise MeasureError(f"chop_noise.raw holds the plot '{plots[0].name}', not the noise densities")
+        freq, modulated, unmodulated, unchopped = shares(plots[0], cascodes)
+
+        figures = {}
+        for label, frequency in FREQUENCIES:
+            folded = chopnoise.folded_density(freq, modulated, fchop, frequency)
+            unfolded = chopnoise.density_at(freq, unmodulated, frequency)
+            figures[f"en{label}_nv"] = math.sqrt(folded + unfolded)
+            figures[f"folded{label}_nv"] = math.sqrt(folded)
+            figures[f"unfolded{label}_nv"] = math.sqrt(unfolded)
+        figures["unchopped10_nv"] = math.sqrt(chopnoise.density_at(freq, unchopped, 10.0))
+    except (MeasureError, rawfile.RawFileError, OSError) as error:
+        sys.exit(str(error))
+
+    for name, value in figures.items():
+        print(f"{name} = {value * 1e9:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,86 @@
+* lr_chop_drive: chopper phase drive, level shift from vdd_dig and non-overlap at vdd
+.subckt lr_chop_drive vdd vss vdd_dig chop phase_a phase_b phase_an phase_bn
+
+* input buffer at vdd_dig in the kit's 1.2 V devices, as in the standard cells: thick-oxide inverters barely
+* conduct at 1.08 V, and with them source stepping could not find the amplifier's operating point
+xin1 chop_inv chop vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xip1 chop_inv chop vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1
+xin2 chop_buf chop_inv vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xip2 chop_buf chop_inv vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1
+
+* level shifter: at 1.08 V and the slow corners each pull-down carries about 3.5 times the current of
+* the long pmos it fights, and it still switches at 0.9 V at ss_cold, while the slow pmos edge ends more
+* than 10 ns before the delayed phase arrives at ss_hot
+xlna shift_a chop_buf vss vss sg13_hv_nmos w=4u l=0.45u ng=2
+xlnb shift_b chop_inv vss vss sg13_hv_nmos w=4u l=0.45u ng=2
+xlpa shift_a shift_b vdd vdd sg13_hv_pmos w=1u l=2u ng=1
+xlpb shift_b shift_a vdd vdd sg13_hv_pmos w=1u l=2u ng=1
+
+* stop signals, high outside their own phase: from here on every gate swings to vdd, so nmos lengths are
+* 0.6 um and pmos lengths 0.5 um, the shortest rated for a full-vdd gate, and small devices drive small gates
+xsna stop_a shift_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xspa stop_a shift_a vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+xsnb stop_b shift_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xspb stop_b shift_b vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+
+* non-overlap gates: the delayed other phase arrives last, so its pmos sits next to the output, where
+* the stack's middle node is already charged, and the stacked pmos are four times the nmos
+xgna1 gate_a stop_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xgna2 gate_a late_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xgpa1 gate_a_top stop_a vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
+xgpa2 gate_a late_b gate_a_top vdd sg13_hv_pmos w=4u l=0.5u ng=2
+xgnb1 gate_b stop_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xgnb2 gate_b late_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xgpb1 gate_b_top stop_b vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
+xgpb2 gate_b late_a gate_b_top vdd sg13_hv_pmos w=4u l=0.5u ng=2
+
+* dead-time delays: about 50 kOhm of rppd into 255 fF of cmim, an rc of 12.7 ns that varies by about 20 %
+* over the res and cap corners and holds the dead time between 8 ns and 15 ns at every corner
+xdna1 delay_a phase_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xdpa1 delay_a phase_a vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+xra delay_a ramp_a vss rppd w=0.5u l=96u
+xca ramp_a vss cap_cmim w=13u l=13u
+xdna2 late_a ramp_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xdpa2 late_a ramp_a vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+xdnb1 delay_b phase_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xdpb1 delay_b phase_b vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+xrb delay_b ramp_b vss rppd w=0.5u l=96u
+xcb ramp_b vss cap_cmim w=13u l=13u
+xdnb2 late_b ramp_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xdpb2 late_b ramp_b vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+
+* pre-drivers: each phase goes through an always-on transmission gate where its complement goes through
+* an inverter of the same size, so the complement's edges stay within about 0.1 ns of the phase's
+xbna gate_a_n gate_a vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xbpa gate_a_n gate_a vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
+xtna gate_a_n vdd drive_a vss sg13_hv_nmos w=2u l=0.6u ng=1
+xtpa gate_a_n vss drive_a vdd sg13_hv_pmos w=4u l=0.5u ng=2
+xina drive_an gate_a_n vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xipa drive_an gate_a_n vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
+xbnb gate_b_n gate_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xbpb gate_b_n gate_b vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
+xtnb gate_b_n vdd drive_b vss sg13_hv_nmos w=2u l=0.6u ng=1
+xtpb gate_b_n vss drive_b vdd sg13_hv_pmos w=4u l=0.5u ng=2
+xinb drive_bn gate_b_n vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xipb drive_bn gate_b_n vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
+
+* output drivers: edges of about 0.5 ns into 60 um switch pairs at ss_hot, leaving room for larger choppers
+xfna phase_a drive_a vss vss sg13_hv_nmos w=8u l=0.6u ng=2
+xfpa phase_a drive_a vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
+xfnan phase_an drive_an vss vss sg13_hv_nmos w=8u l=0.6u ng=2
+xfpan phase_an drive_an vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
+xfnb phase_b drive_b vss vss sg13_hv_nmos w=8u l=0.6u ng=2
+xfpb phase_b drive_b vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
+xfnbn phase_bn drive_bn vss vss sg13_hv_nmos w=8u l=0.6u ng=2
+xfpbn phase_bn drive_bn vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
+
+* wire loads
+xw1 shift_a vss cparasitic c=20f
+xw2 shift_b vss cparasitic c=20f
+xw3 late_a vss cparasitic c=20f
+xw4 late_b vss cparasitic c=20f
+xw5 phase_a vss cparasitic c=20f
+xw6 phase_b vss cparasitic c=20f
+xw7 phase_an vss cparasitic c=20f
+xw8 phase_bn vss cparasitic c=20f
+.ends lr_chop_drive

@@ -14,3 +14,7 @@ The raw files are waveforms, so none is committed. The `cases` fixture in `tests
 The deck `thd_tones.cir` sums three sine sources into 1.65 V + 1.45 V sin(1 kHz) + 1 mV sin(2 kHz, 30 degrees) + 0.3 mV sin(3 kHz, 70 degrees), with a pulse train into an RC beside it that makes ngspice's time points uneven, from 28 ps to 2 us. `tests/test_thd.py` runs it once for each test session into a temporary folder and measures thd_tones.raw, the transient of v(out) over 3 ms.
 
 The script `kit_rules_cases.py` draws the GDS cases of the kit-rule measurement with klayout.db, each with a known count of LU.b and wide-line space violations, and three layouts that the measurement must refuse. GDS is never committed, so `tests/test_kit_rules.py` runs the script into a temporary folder for each test session, and the script refuses a folder inside the checkout.
+
+The deck `chop_noise.cir` stands in for the chopped noise bench. Its resistors sit in subcircuits named and placed like the devices of lr_amp_chop, a gain of 4 with a pole at 1 MHz follows them, and the currents through xn1 and xpcl add flicker noise of kf (i r)² / f, so every figure of `benches/chop_noise_post.py` can be worked by hand. `tests/test_chop_noise.py` runs it once for each test session and reads chop_noise.raw and the line fchop_hz = 2.5e5 that it prints.
+
+The netlist `chop_cells.spice` stands in for the cells.spice of a chopped noise run. Its lr_summing has the cascodes xpcl, xpcr, xncl and xncr with their gates on vbcp and vbcn.
