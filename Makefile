@@ -45,11 +45,11 @@ build/model/lr_amp.osdi: model/lr_amp.va
 	openvaf $< -o $@
 
 # the clock logic compiled for ngspice's d_cosim, which loads it through Icarus
-logic: build/logic/chop_clock_bench
+logic: build/logic/lr_chop_clock
 
-build/logic/chop_clock_bench: benches/chop_clock_bench.sv logic/lr_chop_clock.sv
+build/logic/lr_chop_clock: logic/lr_chop_clock.sv
 	mkdir -p build/logic
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -o $@ $<
 
 clean:
 	rm -rf build

@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError, chop, rawfile, runlog  # noqa: E402
 
-# the window starts at the second rising chop edge, a whole period after chopping began
-FIRST_EDGE = 1
+# the follower sits settled in phase a until the first rising chop edge, so the window starts there
+FIRST_EDGE = 0
 PERIODS = 4
 SOURCE_OHM = 1e3
 FOLD_NODES = ("v(xdut.xcore.dnl)", "v(xdut.xcore.dnr)", "v(xdut.xcore.dpl)", "v(xdut.xcore.dpr)")
@@ -32,12 +32,15 @@ def fold_excursion(time, node, edges):
 
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    runlog.require_true_operating_point(run_dir / "run.log")
     plots = rawfile.read_raw(run_dir / "chop_follow.raw")
     if len(plots) != 1:
         raise MeasureError(f"chop_follow.raw holds {len(plots)} plots, one expected")
     plot = plots[0]
     time = plot["time"].real
+
+    # the transient starts at the operating point
+    start_error_mv = abs(plot["v(out)"].real[0] - plot["v(src)"].real[0]) * 1e3
+    runlog.require_follower_operating_point(run_dir / "run.log", start_error_mv)
     chop_signal = plot["v(chop)"].real
     threshold = (np.max(chop_signal) + np.min(chop_signal)) / 2
 

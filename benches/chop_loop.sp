@@ -3,9 +3,9 @@ laurel-rail chopped variant, loop gain of the follower in a static phase
 .include cells/lr_core_chop.spice
 .include benches/reference.spice
 
-* gmin stepping fails on the chopper drive's latches; the settings of the transient operating point
-* leave source stepping to find the operating point, and the transient one is never reached
-.option optran=1 1 1 10n 10u 0
+* gmin and source stepping leave the chopper drive without an answer at some corners, so ngspice may settle
+* the operating point in time; a closed follower loop lets it settle, and the post checks the state
+.option optran=1 0 1 10n 10u 0 gminsteps=0
 
 .param vdd = 3.3
 .param vdd_dig = 1.2
@@ -32,13 +32,15 @@ xdut vdd 0 inp inn out ibias vdd_dig chop lr_amp_chop
 rload out mid 5k
 cload out mid 50p
 
-* loop broken at the inverting input, closed for DC
-lbreak out inn 1t
-cbreak inn drive 1t
-vdrive drive 0 dc 0 ac 1
+* loop opened by a series source at the inverting input, whose impedance is a gate, against the output's few
+* ohms; a 1 TH break would leave the transient operating point far from the closed loop's state
+vinject inn out dc 0 ac 1
 
 .control
-save v(out) v(inn)
+save v(out) v(inn) v(src)
+op
+let op_error_mv = abs(v(out) - v(src)) * 1e3
+print op_error_mv
 ac dec 50 1 1g
 let loop_gain = -v(out) / v(inn)
 write loop.raw loop_gain

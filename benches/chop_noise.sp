@@ -3,9 +3,9 @@ laurel-rail chopped variant, input noise of the follower in phase a, for the cho
 .include cells/lr_core_chop.spice
 .include benches/reference.spice
 
-* gmin stepping fails on the chopper drive's latches; the settings of the transient operating point
-* leave source stepping to find the operating point, and the transient one is never reached
-.option optran=1 1 1 10n 10u 0
+* gmin stepping never finds the chopper drive's state and is skipped; where source stepping fails too, ngspice
+* settles the operating point in time, and the post checks the state
+.option optran=1 0 1 10n 10u 0 gminsteps=0
 
 .param vdd = 3.3
 .param vdd_dig = 1.2
@@ -31,6 +31,10 @@ rload out mid 5k
 cload out mid 50p
 
 .control
+op
+let op_error_mv = abs(v(out) - v(src)) * 1e3
+print op_error_mv
+
 * the default chop rate, clk/32 of 8 MHz
 let fchop_hz = 250e3
 print fchop_hz

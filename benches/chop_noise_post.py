@@ -140,7 +140,8 @@ def shares(plot, cascodes):
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        runlog.require_true_operating_point(run_dir / "run.log")
+        log = run_dir / "run.log"
+        runlog.require_follower_operating_point(log, runlog.printed_figure(log, "op_error_mv"))
         fchop = chop_frequency(run_dir / "run.log")
         cascodes = cascode_names(run_dir / "cells.spice")
         plots = read_noise(run_dir / "chop_noise.raw")

@@ -14,18 +14,19 @@ vdig vdd_dig 0 {vdd_dig}
 emid mid 0 vdd 0 0.5
 xref vdd ibias bench_reference
 
-* reset released at 1.5 us, after the supply; chop_en low from 20 us to 25.5 us
+* 8 MHz clock; reset released at 1.5 us, after the supply; chop_en low from 20 us to 25.5 us
+vclk clk 0 pulse(0 {vdd_dig} 50n 1n 1n 61.5n 125n)
 vrst rst_n 0 pwl(0 0 1.5u 0 1.501u {vdd_dig})
 ven chop_en 0 pwl(0 {vdd_dig} 20u {vdd_dig} 20.001u 0 25.5u 0 25.501u {vdd_dig})
 vsync sync 0 0
 vrate1 rate1 0 0
 vrate0 rate0 0 {vdd_dig}
 
-abridge_in [rst_n chop_en sync rate1 rate0] [d_rst_n d_chop_en d_sync d_rate1 d_rate0] bridge_in
+abridge_in [clk rst_n chop_en sync rate1 rate0] [d_clk d_rst_n d_chop_en d_sync d_rate1 d_rate0] bridge_in
 * one threshold and no band between: an edge through the unknown state is two edges in the logic
 .model bridge_in adc_bridge in_low={0.5 * vdd_dig} in_high={0.5 * vdd_dig}
-alogic [d_rst_n d_chop_en d_sync d_rate1 d_rate0] [d_chop] null clock_logic
-.model clock_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/chop_clock_bench"]
+alogic [d_clk d_rst_n d_chop_en d_sync d_rate1 d_rate0] [d_chop] null clock_logic
+.model clock_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/lr_chop_clock"]
 abridge_out [d_chop] [chop_logic] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd_dig} t_rise=0.3n t_fall=0.3n
 rchop chop_logic chop 500
@@ -41,7 +42,8 @@ cload out mid 50p
 
 .control
 save v(out) v(src) v(chop)
-tran 5n 34u 0 10n
+* steps of 10 ns or more ended in "timestep too small" at chop edges
+tran 5n 34u 0 5n
 
 let t_end = time[length(time) - 1]
 if t_end < 33.999u

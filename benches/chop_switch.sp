@@ -3,10 +3,6 @@ laurel-rail chopper switches, on resistance in a static phase
 .include cells/lr_chop_fold.spice
 .include cells/lr_chop_drive.spice
 
-* gmin stepping fails on the chopper drive's latches; the settings of the transient operating point
-* leave source stepping to find the operating point, and the transient one is never reached
-.option optran=1 1 1 10n 10u 0
-
 .param vdd = 3.3
 .param vdd_dig = 1.2
 .param vicm = {vdd/2}

@@ -7,12 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError, loop, rawfile, runlog  # noqa: E402
 
 
-def main():
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        runlog.require_true_operating_point(run_dir / "run.log")
-    except MeasureError as error:
-        sys.exit(str(error))
+def report(run_dir):
     plots = rawfile.read_raw(run_dir / "loop.raw")
     response = [plot for plot in plots if "loop_gain" in plot]
     if len(response) != 1:
@@ -36,6 +31,15 @@ def main():
     # missing figure fails
     if figures["gain_margin_db"] is not None:
         print(f"gain_margin_db = {figures['gain_margin_db']:.5g}")
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        runlog.require_true_operating_point(run_dir / "run.log")
+    except MeasureError as error:
+        sys.exit(str(error))
+    report(run_dir)
 
 
 if __name__ == "__main__":

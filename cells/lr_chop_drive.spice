@@ -17,7 +17,8 @@ xlpa shift_a shift_b vdd vdd sg13_hv_pmos w=1u l=2u ng=1
 xlpb shift_b shift_a vdd vdd sg13_hv_pmos w=1u l=2u ng=1
 
 * stop signals, high outside their own phase: from here on every gate swings to vdd, so nmos lengths are
-* 0.6 um and pmos lengths 0.5 um, the shortest rated for a full-vdd gate, and small devices drive small gates
+* 0.6 um and pmos lengths 0.5 um, the shortest at which the kit rates 3.3 V of gate voltage, and small devices
+* drive small gates
 xsna stop_a shift_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xspa stop_a shift_a vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 xsnb stop_b shift_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
@@ -64,15 +65,16 @@ xtpb gate_b_n vss drive_b vdd sg13_hv_pmos w=4u l=0.5u ng=2
 xinb drive_bn gate_b_n vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 xipb drive_bn gate_b_n vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
 
-* output drivers: edges of about 0.5 ns into 60 um switch pairs at ss_hot, leaving room for larger choppers
-xfna phase_a drive_a vss vss sg13_hv_nmos w=8u l=0.6u ng=2
-xfpa phase_a drive_a vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
-xfnan phase_an drive_an vss vss sg13_hv_nmos w=8u l=0.6u ng=2
-xfpan phase_an drive_an vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
-xfnb phase_b drive_b vss vss sg13_hv_nmos w=8u l=0.6u ng=2
-xfpb phase_b drive_b vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
-xfnbn phase_bn drive_bn vss vss sg13_hv_nmos w=8u l=0.6u ng=2
-xfpbn phase_bn drive_bn vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
+* output drivers: edges of about 1 ns into the choppers, since the 0.5 ns edges of drivers four times wider
+* kicked the fold nodes by 77 mV at tt through the switches' overlap capacitance
+xfna phase_a drive_a vss vss sg13_hv_nmos w=2u l=0.6u ng=2
+xfpa phase_a drive_a vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
+xfnan phase_an drive_an vss vss sg13_hv_nmos w=2u l=0.6u ng=2
+xfpan phase_an drive_an vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
+xfnb phase_b drive_b vss vss sg13_hv_nmos w=2u l=0.6u ng=2
+xfpb phase_b drive_b vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
+xfnbn phase_bn drive_bn vss vss sg13_hv_nmos w=2u l=0.6u ng=2
+xfpbn phase_bn drive_bn vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
 
 * wire loads
 xw1 shift_a vss cparasitic c=20f

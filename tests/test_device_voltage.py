@@ -2,9 +2,9 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.stress import RATING, SHORT_RATING, Device, assess, flatten, rating, subcircuits
+from measure.stress import THICK, THIN, Device, assess, flatten, rating, subcircuits
 
-# a top cell over one leaf, whose fingers name drain and source either way round
+# a top cell over one leaf, with a passive, a continuation line and a dummy
 NETLIST = """.subckt top vdd vss a b
 xleaf vdd vss a mid leaf
 xcap mid vss cap_cmim w=10u l=10u
@@ -36,10 +36,11 @@ def test_flatten_names_nodes_as_ngspice():
 
 
 def test_rating_by_length():
-    assert rating("sg13_hv_nmos", 0.6e-6) == RATING
-    assert rating("sg13_hv_nmos", 0.45e-6) == SHORT_RATING
-    assert rating("sg13_hv_pmos", 0.5e-6) == RATING
-    assert rating("sg13_hv_pmos", 0.4e-6) == SHORT_RATING
+    assert rating("sg13_hv_nmos", 0.6e-6) == THICK
+    assert rating("sg13_hv_nmos", 0.45e-6) == THIN
+    assert rating("sg13_hv_pmos", 0.5e-6) == THICK
+    assert rating("sg13_hv_pmos", 0.4e-6) == THIN
+    assert rating("sg13_lv_nmos", 0.13e-6) == THIN
 
 
 def test_margin_of_known_waveforms():
@@ -50,7 +51,7 @@ def test_margin_of_known_waveforms():
     }
     rows = assess(TIME, voltages, [device("xdut.x1")])
     assert (rows[0].kind, rows[0].time) == ("vgs", 2e-6)
-    assert rows[0].margin == pytest.approx(RATING["vgs"] - 3.4)
+    assert rows[0].margin == pytest.approx(THICK["vgs"] - 3.4)
     assert {row.kind: row.volts for row in rows} == pytest.approx({"vgs": 3.4, "vds": 3.0, "vgd": 3.2})
 
 
@@ -70,14 +71,14 @@ def test_worst_device_does_not_depend_on_order():
     for devices in ([long, short, twin], [twin, short, long]):
         rows = assess(TIME, voltages, devices)
         assert (rows[0].device.path, rows[0].kind) == ("xdut.short_a", "vgs")
-        assert rows[0].margin * 1e3 == pytest.approx((SHORT_RATING["vgs"] - 1.2) * 1e3)
+        assert rows[0].margin * 1e3 == pytest.approx((THIN["vgs"] - 1.2) * 1e3)
 
 
 def test_over_rating_is_a_negative_margin():
     voltages = {"d": np.array([0.0, 2.0, 2.0, 0.0]), "g": np.array([0.0, 1.0, 1.0, 0.0]), "s": np.zeros(4)}
     rows = assess(TIME, voltages, [device("xdut.x1", model="sg13_hv_pmos", length=0.4e-6)])
     assert rows[0].kind == "vds"
-    assert rows[0].margin == pytest.approx(SHORT_RATING["vds"] - 2.0)
+    assert rows[0].margin == pytest.approx(THIN["vds"] - 2.0)
 
 
 def test_dummy_counts_at_zero_volts():
@@ -93,7 +94,7 @@ def test_dummy_counts_at_zero_volts():
         ({"d": np.zeros(4), "g": np.zeros(3), "s": np.zeros(4)}, [device("xdut.x1")], "3 points"),
         ({"d": np.array([0, np.nan, 0, 0]), "g": np.zeros(4), "s": np.zeros(4)}, [device("xdut.x1")], "nan"),
         ({}, [], "no device"),
-        ({}, [device("xdut.x1", model="sg13_lv_nmos", nets=("0", "0", "0"))], "no rating"),
+        ({}, [device("xdut.x1", model="other_nmos", nets=("0", "0", "0"))], "no rating"),
     ],
     ids=["missing_node", "short_waveform", "nan", "no_device", "unknown_model"],
 )
@@ -113,7 +114,7 @@ def test_time_must_increase():
         (NETLIST.replace(".ends top", ""), "no .ends"),
         (NETLIST.replace(" l=0.6u", ""), "no gate length"),
         (NETLIST.replace("l=0.6u", "l={length}"), "not a number"),
-        (NETLIST.replace("sg13_hv_nmos w=1u l=0.6u", "sg13_lv_nmos w=1u l=0.6u"), "no rating"),
+        (NETLIST.replace("sg13_hv_nmos w=1u l=0.6u", "other_nmos w=1u l=0.6u"), "no rating"),
         (NETLIST.replace("X0 out in vss vss", "M0 out in vss vss"), "bare MOS"),
         (NETLIST.replace("xleaf vdd vss a mid leaf", "xleaf vdd vss a leaf"), "ties 3 nets"),
         (NETLIST.replace("xleaf vdd vss a mid leaf", "xleaf vdd vss a mid nocell"), "no subcircuit nocell"),

@@ -1,0 +1,59 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from chop_follow_post import fold_excursion  # noqa: E402
+
+# a fold node at 3.05 V with a spike of known height after each edge, on uneven steps
+EDGES = [2e-6, 4e-6, 6e-6]
+
+
+def node(heights, rest=3.05):
+    time = np.unique(np.concatenate([np.linspace(0, 8e-6, 3001), np.linspace(1.9e-6, 6.5e-6, 1777), np.array(EDGES) + 10e-9]))
+    value = np.full(time.size, rest)
+    for edge, height in zip(EDGES, heights):
+        # a triangle 20 ns wide that peaks 10 ns after the edge
+        value += height * np.clip(1 - np.abs(time - edge - 10e-9) / 10e-9, 0, None)
+    return time, value
+
+
+def test_largest_spike_either_sign():
+    time, value = node([0.03, -0.06, 0.02])
+    assert fold_excursion(time, value, EDGES) == pytest.approx(0.06, rel=0.02)
+    time, value = node([0.02, 0.03, -0.045])
+    assert fold_excursion(time, value, EDGES) == pytest.approx(0.045, rel=0.02)
+
+
+def test_step_between_phases_counts_from_rest_before_edge():
+    time, value = node([0.0, 0.0, 0.0])
+    value = np.where(time > 4e-6 + 5e-9, value + 0.08, value)
+    assert fold_excursion(time, value, [4e-6]) == pytest.approx(0.08, rel=1e-6)
+
+
+def test_spike_outside_span_is_ignored():
+    time, value = node([0.0, 0.0, 0.0])
+    value = value + 0.1 * ((time > 5e-6) & (time < 5.1e-6))
+    assert fold_excursion(time, value, EDGES) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_edge_past_the_record_fails():
+    time, value = node([0.01, 0.01, 0.01])
+    with pytest.raises(MeasureError):
+        fold_excursion(time, value, [20e-6])
+
+
+def test_first_edge_after():
+    from chop_start_post import first_edge_after
+
+    edges = [1.75e-6, 5.75e-6, 9.75e-6, 13.75e-6]
+    assert first_edge_after(edges, 10e-6) == 3
+    assert first_edge_after(edges, 1e-6) == 0
+    assert first_edge_after(edges, 5.75e-6) == 2
+    with pytest.raises(MeasureError):
+        first_edge_after(edges, 14e-6)
