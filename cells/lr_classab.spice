@@ -1,14 +1,14 @@
-* lr_classab: floating class-AB control and the floating source of the left branch
+* lr_classab: floating class-AB control and its floating copy
 .subckt lr_classab vdd vss fl_top fl_bot gp gn vbp vbn
 
 * control between the output gates: 15 uA each of the 30 uA branch at rest
 xcp gn vabp gp vdd sg13_hv_pmos w=20u l=1u ng=2
 xcn gp vabn gn vss sg13_hv_nmos w=8u l=1u ng=2
 
-* floating source in the left branch: the control's pmos at twice its width, so it carries the whole 30 uA
-* branch at the control's voltage. It has no nmos half, which on vabn would demand more than the 8 uA left to the
-* branch while the nmos pair slews, so fl_top would fall onto fl_bot and kick the bottom mirror on recovery
-xfp fl_bot vabp fl_top vdd sg13_hv_pmos w=40u l=1u ng=4
+* floating source in the left branch: the control's sizes on the same gate voltages; it splits its 30 uA
+* unlike the control (about 24 uA in xfp and 8 uA in xfn at mid-supply, tt)
+xfp fl_bot vabp fl_top vdd sg13_hv_pmos w=20u l=1u ng=2
+xfn fl_top vabn fl_bot vss sg13_hv_nmos w=8u l=1u ng=2
 
 * pmos stack at 10 uA: xmp over 33 for 330 uA and control over 1.5 for 15 uA, which sets iq near 400 uA
 xsp1 vs1 vs1 vdd vdd sg13_hv_pmos w=27u l=0.5u ng=2

@@ -304,16 +304,16 @@ def draw_output():
 def draw_classab():
     sheet = Sheet("lr_classab")
 
-    # control and replica diodes share one centre in each row, the floating source with them in the pmos row
+    # control, floating copy and the replica diodes share one centre in each row
     ends = [(1, 1.0, 4.0, "vss", "vss", "vss")]
-    nmos = palindrome([(1, 1.0, 4.0, "gp", "vabn", "gn"), (1, 1.0, 2.67, "vabn", "vabn", "vs2"),
-                       (1, 0.6, 6.75, "vs2", "vs2", "vss")])
+    nmos = palindrome([(1, 1.0, 4.0, "gp", "vabn", "gn"), (1, 1.0, 4.0, "fl_top", "vabn", "fl_bot"),
+                       (1, 1.0, 2.67, "vabn", "vabn", "vs2"), (1, 0.6, 6.75, "vs2", "vs2", "vss")])
     source = [(1, 2.0, 2.5, "vabp", "vbn", "vss")] * 2
     top = block(sheet, "n", 0.0, 0.0, ends + nmos + ends + source, "vss",
-                ["gp", "gn", "vs2", "vabn", "vabp"], ["vabn", "vs2", "vbn"])
+                ["gp", "gn", "fl_top", "fl_bot", "vs2", "vabn", "vabp"], ["vabn", "vs2", "vbn"])
 
     ends = [(1, 1.0, 10.0, "vdd", "vdd", "vdd")]
-    pmos = palindrome([(1, 1.0, 10.0, "gn", "vabp", "gp"), (2, 1.0, 10.0, "fl_bot", "vabp", "fl_top"),
+    pmos = palindrome([(1, 1.0, 10.0, "gn", "vabp", "gp"), (1, 1.0, 10.0, "fl_bot", "vabp", "fl_top"),
                        (1, 1.0, 6.67, "vabp", "vabp", "vs1"), (1, 0.5, 13.5, "vs1", "vs1", "vdd")])
     source = [(2, 2.0, 7.5, "vabn", "vbp", "vdd")] * 2
     block(sheet, "p", 0.0, top + 2.0, ends + pmos + ends + source, "vdd",
