@@ -10,6 +10,10 @@ xcn gp vabn gn vss sg13_hv_nmos w=8u l=1u ng=2
 xfp fl_bot vabp fl_top vdd sg13_hv_pmos w=20u l=1u ng=2
 xfn fl_top vabn fl_bot vss sg13_hv_nmos w=8u l=1u ng=2
 
+* clamp of fl_top at about vdd - 1 V, off at rest. while the nmos pair slews, xfn wants more than the 8 uA left to
+* the branch, and without the clamp fl_top falls onto fl_bot and its recovery kicks the bottom mirror
+xcl vdd vdd fl_top vss sg13_hv_nmos w=10u l=1u ng=2
+
 * pmos stack at 10 uA: xmp over 33 for 330 uA and control over 1.5 for 15 uA, which sets iq near 400 uA
 xsp1 vs1 vs1 vdd vdd sg13_hv_pmos w=27u l=0.5u ng=2
 xsp2 vabp vabp vs1 vdd sg13_hv_pmos w=13.34u l=1u ng=2

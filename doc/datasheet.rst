@@ -103,7 +103,8 @@ the floating current source, and the right branch ends on the output gates (gp, 
 two stacks of diode-connected replicas at 10 uA, each an output transistor scaled by 1/33 in series with a control
 transistor scaled by 1/1.5, so the translinear loops set the output quiescent current and keep the idle output
 transistor conducting while the other drives the load. A copy of the control forms the floating source in the left
-branch, so both branches sit at the same voltages.
+branch, so both branches sit at the same voltages. A clamp transistor from vdd, off at rest, keeps fl_top from
+falling onto fl_bot while the NMOS pair slews.
 
 **lr_output.** A common-source PMOS and NMOS pair drives out. Two 6.1 pF MIM capacitors run from out to cp and cn,
 the sources of the right-branch cascodes in lr_summing, and compensate the loop.
@@ -133,9 +134,11 @@ to the boost pair of the other type, and the input offset moves from the offset 
 A signal that crosses a hand-over sees this as a small step in the offset and a bump in the unity-gain frequency.
 The offset is specified at each of the three common modes.
 
-**Large falling steps.** The falling edge of a large follower step ends its slew with a small undershoot, which
-the rising edge lacks. While the output falls, the NMOS pair steers its whole tail into the left branch and the
-left cascode cuts off. The step bench prints the undershoot beside the settling time.
+**Large falling steps.** While the output falls, the NMOS pair steers its whole tail into the left branch, and the
+NMOS of the floating source would pull fl_top down onto fl_bot. A clamp from vdd holds fl_top near vdd - 1 V, so
+the edge ends its slew without an undershoot (at most 0.103 mV on the extracted core). The clamp current makes the
+falling slew rate 7 % to 14 % lower than it would be without it, and the falling edge is the slower one. The step
+bench prints the undershoot beside the settling time.
 
 **Layout.** Only lr_core is drawn (layout/lr_core.py), and it takes the bias voltages of lr_bias as ports. lr_bias
 is not drawn, and its layout is left to the integrator. Its schematic carries estimated wire loads of 20 fF on

@@ -230,11 +230,13 @@ the extracted leaves.
        cut). The step bench now measures it: 5.8 mV at tt on the extracted core in the run that README.md
        names.
      - settling sits near a jump
-     - Explained, not fixed (doc/failures/falling_slew_branch.rst). The NMOS pair steers its whole tail into
-       dnl, more than the left top sources give, so the left cascode cuts off and fl_top falls by 2 V. Its
-       recovery steps the bottom mirror's gate. A fixed top current of 42 uA removed most of it but dropped
-       Iq to about 250 uA through the class-AB loop.
-     - step bench, which prints fl_top_drop_v and undershoot_mv beside settle_us. follower_settling met.
+     - While the NMOS pair slews, the left branch keeps about 8 uA, and the floating copy's NMOS (xfn), whose
+       gate stays at vabn while fl_bot falls, demands more. It went into triode and let fl_top fall onto
+       fl_bot by 2 V, and the recovery stepped the bottom mirror's gate. A clamp NMOS from vdd (xcl), off at
+       rest, now holds fl_top near vdd - 1 V, at the cost of 7 % to 14 % of falling slew rate (Undershoot at
+       the end of the falling slew, in the failure notes).
+     - step bench, which prints fl_top_drop_v and undershoot_mv beside settle_us. At most 0.103 mV on the
+       extracted core at every corner. follower_settling met.
    * - F5
      - The swing bench reported the output's saturation at 100 mV of open-loop overdrive (about 3 mV from a
        rail), which says nothing of the linear range that an ADC driver needs.

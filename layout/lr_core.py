@@ -309,8 +309,9 @@ def draw_classab():
     nmos = palindrome([(1, 1.0, 4.0, "gp", "vabn", "gn"), (1, 1.0, 4.0, "fl_top", "vabn", "fl_bot"),
                        (1, 1.0, 2.67, "vabn", "vabn", "vs2"), (1, 0.6, 6.75, "vs2", "vs2", "vss")])
     source = [(1, 2.0, 2.5, "vabp", "vbn", "vss")] * 2
-    top = block(sheet, "n", 0.0, 0.0, ends + nmos + ends + source, "vss",
-                ["gp", "gn", "fl_top", "fl_bot", "vs2", "vabn", "vabp"], ["vabn", "vs2", "vbn"])
+    clamp = [(2, 1.0, 5.0, "vdd", "vdd", "fl_top")]
+    top = block(sheet, "n", 0.0, 0.0, ends + nmos + ends + source + clamp, "vss",
+                ["gp", "gn", "fl_top", "fl_bot", "vs2", "vabn", "vabp", "vdd"], ["vabn", "vs2", "vbn", "vdd"])
 
     ends = [(1, 1.0, 10.0, "vdd", "vdd", "vdd")]
     pmos = palindrome([(1, 1.0, 10.0, "gn", "vabp", "gp"), (1, 1.0, 10.0, "fl_bot", "vabp", "fl_top"),
