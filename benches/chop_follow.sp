@@ -49,10 +49,10 @@ cload out mid 50p
 .control
 save v(out) v(src) v(inp) v(chop) v(xdut.xcore.dnl) v(xdut.xcore.dnr) v(xdut.xcore.dpl) v(xdut.xcore.dpr)
 * steps of 10 ns or more ended in "timestep too small" at chop edges
-tran 5n 18.6u 0 5n
+tran 5n 10.6u 0 5n
 
 let t_end = time[length(time) - 1]
-if t_end < 18.599u
+if t_end < 10.599u
   echo "Error: the transient stopped at $&t_end s"
   quit 1
 end

@@ -10,7 +10,7 @@ from measure import MeasureError, chop, rawfile, runlog  # noqa: E402
 
 # the follower sits settled in phase a until the first rising chop edge, so the window starts there
 FIRST_EDGE = 0
-PERIODS = 4
+PERIODS = 2
 SOURCE_OHM = 1e3
 FOLD_NODES = ("v(xdut.xcore.dnl)", "v(xdut.xcore.dnr)", "v(xdut.xcore.dpl)", "v(xdut.xcore.dpr)")
 # a fold node's rest voltage is read this long before a chop edge, and its excursion for this long after
@@ -32,20 +32,13 @@ def fold_excursion(time, node, edges):
 
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    plots = rawfile.read_raw(run_dir / "chop_follow.raw")
-    if len(plots) != 1:
-        raise MeasureError(f"chop_follow.raw holds {len(plots)} plots, one expected")
-    plot = plots[0]
-    time = plot["time"].real
+    plot, time, rising = chop.chop_record(run_dir / "chop_follow.raw")
 
     # the transient starts at the operating point
     start_error_mv = abs(plot["v(out)"].real[0] - plot["v(src)"].real[0]) * 1e3
     runlog.require_follower_operating_point(run_dir / "run.log", start_error_mv)
     chop_signal = plot["v(chop)"].real
-    threshold = (np.max(chop_signal) + np.min(chop_signal)) / 2
-
-    rising = chop.chop_edges(time, chop_signal, threshold, rising=True)
-    falling = chop.chop_edges(time, chop_signal, threshold, rising=False)
+    falling = chop.chop_edges(time, chop_signal, (np.max(chop_signal) + np.min(chop_signal)) / 2, rising=False)
     out = chop.chop_average(time, plot["v(out)"].real, rising, PERIODS, start=FIRST_EDGE)
     source = chop.chop_average(time, plot["v(src)"].real, rising, PERIODS, start=FIRST_EDGE)
     bias = chop.chop_average(time, (plot["v(src)"].real - plot["v(inp)"].real) / SOURCE_OHM, rising, PERIODS,

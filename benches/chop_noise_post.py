@@ -12,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError, chopnoise, netlist, rawfile, runlog  # noqa: E402
 
 FCHOP = re.compile(r"^fchop_hz = (\S+)$")
-VARIABLE = re.compile(rb"^(\s*\d+\s+)(\S+)(.*)$")
 PLOT = "noise spectral density curves"
 FREQUENCIES = (("10", 10.0), ("100k", 100e3))
 
@@ -52,15 +51,18 @@ def unique_names(data):
     end = min(ends)
     lines = data[start + len(b"\nVariables:\n"):end].split(b"\n")
 
+    # fields are tab-separated, and the kit's resistors name their sources with spaces ("body 1/f noise")
     seen = {}
     for index, line in enumerate(lines):
-        match = VARIABLE.match(line)
-        if not match:
+        fields = line.split(b"\t")
+        if len(fields) < 4 or not fields[1].strip().isdigit():
             continue
-        name = match.group(2).lower()
-        seen[name] = seen.get(name, 0) + 1
-        if seen[name] > 1:
-            lines[index] = match.group(1) + match.group(2) + b"#%d" % seen[name] + match.group(3)
+        name = fields[2].replace(b" ", b"_")
+        seen[name.lower()] = seen.get(name.lower(), 0) + 1
+        if seen[name.lower()] > 1:
+            name += b"#%d" % seen[name.lower()]
+        fields[2] = name
+        lines[index] = b"\t".join(fields)
     return data[:start + len(b"\nVariables:\n")] + b"\n".join(lines) + data[end:]
 
 

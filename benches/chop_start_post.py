@@ -2,8 +2,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError, chop, rawfile, runlog  # noqa: E402
@@ -24,14 +22,8 @@ def first_edge_after(edges, time):
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     runlog.require_true_operating_point(run_dir / "run.log")
-    plots = rawfile.read_raw(run_dir / "chop_start.raw")
-    if len(plots) != 1:
-        raise MeasureError(f"chop_start.raw holds {len(plots)} plots, one expected")
-    plot = plots[0]
-    time = plot["time"].real
+    plot, time, rising = chop.chop_record(run_dir / "chop_start.raw")
     error = plot["v(out)"].real - plot["v(src)"].real
-    chop_signal = plot["v(chop)"].real
-    rising = chop.chop_edges(time, chop_signal, (np.max(chop_signal) + np.min(chop_signal)) / 2, rising=True)
 
     # chopping after the dip, two whole periods
     start = chop.chop_average(time, error, rising, 2, start=first_edge_after(rising, AFTER_DIP))

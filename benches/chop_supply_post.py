@@ -2,8 +2,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError, chop, rawfile, runlog  # noqa: E402
@@ -14,13 +12,7 @@ PERIODS = 2
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     runlog.require_true_operating_point(run_dir / "run.log")
-    plots = rawfile.read_raw(run_dir / "chop_supply.raw")
-    if len(plots) != 1:
-        raise MeasureError(f"chop_supply.raw holds {len(plots)} plots, one expected")
-    plot = plots[0]
-    time = plot["time"].real
-    chop_signal = plot["v(chop)"].real
-    rising = chop.chop_edges(time, chop_signal, (np.max(chop_signal) + np.min(chop_signal)) / 2, rising=True)
+    plot, time, rising = chop.chop_record(run_dir / "chop_supply.raw")
 
     # the last whole periods of the run; a source's current flows into its positive node
     first = len(rising) - 1 - PERIODS

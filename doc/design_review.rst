@@ -273,3 +273,113 @@ the extracted leaves.
        noise shares find their devices by net in the netlist that was simulated.
      - tests/test_netlist.py and the noise cases of tests/test_posts.py. The rows run on the extracted leaves.
 
+
+Review of the chopped variant's plan
+------------------------------------
+
+Before the chopped variant was built, one reviewer read the specification and the plan beside the built cells
+and worked concrete cases by hand. The four faults below were fixed in the plan before design. Where the
+figures of a covering run are quoted, they come from the sign-off configuration's chopped benches on the
+schematic of the chopped cells, and README.md's results table names the run that made the current ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - D1
+     - A fold chopper that breaks before it makes opens every folded-cascode path for the whole dead time. A
+       fold node carries 30 uA into about 0.3 pF and reaches its rail in 2 ns to 3 ns, kicking the bottom
+       mirror's gate and the output gates at every edge.
+     - blocks chopped_offset and chopped_follower
+     - CH2 makes before it breaks: its phase-a switches are driven by the complement of phase b and the
+       reverse, so both paths conduct through the dead time. Building it showed that the charge of the
+       switches that turn on then moves every fold node the same way, so CH2 was made small and the drive's
+       edges slower (doc/failures/chop_fold_glitch.rst).
+     - chop_fold_excursion (project row, at most 50 mV) at every corner and three common modes, from the
+       chop_follow bench. Met at tt, ss_cold and ss_hot; up to 57 mV at ff_hot, in signoff/pending.
+   * - D2
+     - The noise estimate folded the cascodes' flicker noise, although the cascodes sit after CH2, so their
+       noise stays at baseband and reaches the input through the fold nodes' output conductance.
+     - the 10 Hz row would pass by construction
+     - Only the devices between the choppers are folded, device by device from the .noise output, and every
+       other device is added unfolded; the post prints both shares.
+     - chop_noise_10hz and chop_noise_100khz (project rows, at most 15 nV/rtHz, estimates) at every corner,
+       from benches/chop_noise.sp and measure/chopnoise.py, with tests/test_chop.py and
+       tests/test_chop_noise.py. The 100 kHz estimate is met. At 10 Hz the cascodes' flicker noise gives
+       16.8 nV/rtHz at ss_hot, as this fault predicted, and the cascodes are not resized yet, so the row
+       stands in signoff/pending.
+   * - D3
+     - Near a rail only one device of each input gate conducts, and its channel charge at 250 kHz is an input
+       bias current of 32 nA to 41 nA, or 32 uV to 41 uV through the 1 kOhm source, which a run at
+       mid-supply alone never shows.
+     - blocks chopped_follower near a rail
+     - Half-size dummy switches on the pair side, driven in antiphase. chop_follow runs at 0.2 V, mid-supply
+       and vdd - 0.2 V, and prints the bias current.
+     - chop_input_bias_current (project row, the plan's 5 nA budget) and chopped_follower at three common
+       modes. Unmet near the rails (up to 66 nA), in signoff/pending.
+   * - D4
+     - The offset line after CH2 divided the cascodes' mismatch by the first stage's gain, where it reaches
+       the input as the fold nodes' output conductance over gm_in, 8 uV to 13 uV.
+     - loses margin on chopped_offset
+     - The line is written as sigma(dV) x g_o,fold / gm_in, and the ff_cold gain margin was rechecked with
+       CH2 in series with the cascodes.
+     - chopped_offset, 16 samples at three common modes. Unmet (19 uV to 30 uV), in signoff/pending.
+
+Review of the drawn core
+------------------------
+
+The drawn core was read as a designer would, with its cells, layout script and plot, the step waveforms on the
+extracted leaves and a clean-clone run. Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - G1
+     - No bench compared device voltages with the kit's ratings, while the supply reaches 3.6 V and the
+       summing cascodes are drawn at 0.40 um and 0.45 um, below the lengths at which the kit's process
+       specification allows 3.3 V of gate-source voltage.
+     - reliability unseen
+     - benches/device_voltage.py runs both variants through power-up, the dip and steps into each rail and
+       compares every device's largest gate-source, drain-source and gate-drain voltage with the ratings in
+       measure/stress.py, which cite the SG13G2 Process Specification, sections 2.4 and 2.5, and state their
+       assumptions.
+     - device_voltage_margin (project row, at least 0) at every corner for both variants. Unmet: 3.6 V is
+       above the kit's 3.3 V, and the short devices are held to an assumed 1.65 V. In signoff/pending with
+       its figures.
+   * - G2
+     - The left summing branch starved while the NMOS pair slewed, and the output undershot 5.8 mV at tt
+       after a 1 V falling step.
+     - settling sits near a jump
+     - A clamp NMOS from vdd on fl_top, off at rest, after two other attempts (Undershoot at the end of the
+       falling slew, in the failure notes). It costs 7 % to 14 % of falling slew rate.
+     - step bench, undershoot_mv at most 0.103 mV at every corner in the attempt's runs, and every row of
+       both configurations.
+   * - G3
+     - The thinnest margin is the follower loop's gain margin, 6.36 dB at ff_cold on the drawn core, and the
+       chopped variant puts switches in series with the cascode sources that set it.
+     - loses margin
+     - The chopped variant's loop in each static phase carries the plain amplifier's rows.
+     - chop_open_loop_gain, chop_unity_gain_frequency, chop_phase_margin and chop_loop_gain_margin at every
+       corner, three common modes and both phases (6.25 dB at worst). One run of the 30 finds no operating
+       point, so the rows stand in signoff/pending.
+   * - G4
+     - Nothing limits the output current into a short.
+     - a fault can destroy the output pair
+     - Later, as a mode of its own.
+     - none yet
+   * - G5
+     - The bias generator is a schematic, so every figure of the amplifier reads "on the schematic".
+     - figures not all extracted
+     - Drawing lr_bias, the chopped cells and both top cells follows.
+     - chopped_layout in signoff/pending.

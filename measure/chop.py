@@ -5,9 +5,9 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import MeasureError, _real_scalar, _real_vector, _waveform
+from . import MeasureError, _real_scalar, _real_vector, _waveform, rawfile
 
-__all__ = ["MeasureError", "PERIOD_TOLERANCE", "ChopAverage", "chop_average", "chop_edges"]
+__all__ = ["MeasureError", "PERIOD_TOLERANCE", "ChopAverage", "chop_average", "chop_edges", "chop_record"]
 
 # every period of a window must lie this close to the median period of the edges, as a fraction of it
 PERIOD_TOLERANCE = 1e-3
@@ -97,3 +97,14 @@ def _whole(value, label, least):
     if value < least:
         raise MeasureError(f"{label} is {value}, at least {least} is needed")
     return int(value)
+
+
+def chop_record(path):
+    """The one plot of a chopped transient, its time and its rising chop edges at half the swing of v(chop)."""
+    plots = rawfile.read_raw(path)
+    if len(plots) != 1:
+        raise MeasureError(f"{path} holds {len(plots)} plots, one expected")
+    plot = plots[0]
+    time = plot["time"].real
+    signal = plot["v(chop)"].real
+    return plot, time, chop_edges(time, signal, (np.max(signal) + np.min(signal)) / 2, rising=True)

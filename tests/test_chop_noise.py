@@ -17,8 +17,6 @@ from measure.rawfile import read_raw
 POST = ROOT / "benches" / "chop_noise_post.py"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 CLEAN_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
-FALLBACK_LOG = ("Note: Dynamic gmin stepping failed\nNote: Transient op started\n"
-                "Note: Transient op finished successfully\n")
 FCHOP_LINE = "fchop_hz = 2.500000e+05"
 NAMES = {"en10_nv", "folded10_nv", "unfolded10_nv", "en100k_nv", "folded100k_nv", "unfolded100k_nv", "unchopped10_nv"}
 
@@ -167,8 +165,23 @@ def test_repeated_source_name(chop_run, tmp_path):
     assert figures == pytest.approx(expected(250e3, *AS_DRAWN), rel=1e-3)
 
 
-def test_fallback_operating_point(chop_run, tmp_path):
-    assert_fails(run_folder(tmp_path, chop_run, log=FALLBACK_LOG + chop_run["log"]))
+def test_unfinished_transient_operating_point(chop_run, tmp_path):
+    assert_fails(run_folder(tmp_path, chop_run, log="Note: Transient op started\n" + chop_run["log"]))
+
+
+def test_operating_point_far_from_the_input(chop_run, tmp_path):
+    log = chop_run["log"].replace("op_error_mv = 1.200000e-02", "op_error_mv = 1.348000e+03")
+    assert log != chop_run["log"]
+    assert_fails(run_folder(tmp_path, chop_run, log=log))
+
+
+def test_source_names_with_spaces(chop_run, tmp_path):
+    # the kit's poly resistors name their sources "body 1/f noise" and "body thermal noise"
+    raw = chop_run["raw"].replace(b"onoise_r.xdut.xcore.xab.xm1.r1_thermal\t",
+                                  b"onoise_r.xdut.xcore.xab.xm1.r1_body thermal noise\t")
+    assert raw != chop_run["raw"]
+    figures = figures_of(run_folder(tmp_path, chop_run, raw=raw))
+    assert figures == pytest.approx(expected(250e3, *AS_DRAWN), rel=1e-3)
 
 
 def test_missing_folder(tmp_path):

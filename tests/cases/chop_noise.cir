@@ -83,6 +83,9 @@ cpole out 0 159.1549p
 .control
 set num_threads=1
 print fchop_hz
+* the follower error that the real deck prints from its operating point
+let op_error_mv = 0.012
+print op_error_mv
 noise v(out) vin dec 20 1 100meg 1
 setplot noise1
 write chop_noise.raw all
