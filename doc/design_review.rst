@@ -371,7 +371,7 @@ extracted leaves and a clean-clone run. Its findings and what became of them:
      - loses margin
      - The chopped variant's loop in each static phase carries the plain amplifier's rows.
      - chop_open_loop_gain, chop_unity_gain_frequency, chop_phase_margin and chop_loop_gain_margin at every
-       corner, three common modes and both phases (6.25 dB at worst). One run of the 30 finds no operating
+       corner, three common modes and both phases (6.24 dB at worst). One run of the 30 finds no operating
        point, so the rows stand in signoff/pending.
    * - G4
      - Nothing limits the output current into a short.
