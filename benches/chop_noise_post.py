@@ -9,7 +9,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import noise_post  # noqa: E402
 from measure import MeasureError, chopnoise, netlist, rawfile, runlog  # noqa: E402
+from noise_post import place  # noqa: E402
 
 FCHOP = re.compile(r"^fchop_hz = (\S+)$")
 PLOT = "noise spectral density curves"
@@ -78,18 +82,7 @@ def real_vector(plot, name):
 
 
 def device_totals(plot):
-    # a device's total density is the vector that its own sources extend with _name
-    names = [name for name in plot.vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
-    return {name[len("onoise_"):]: real_vector(plot, name) for name in names
-            if any(other.startswith(name + "_") for other in names)}
-
-
-def place(device):
-    # kit devices are named like n.xdut.xcore.xin.xn1.nsg13_hv_nmos, the block and its instance
-    parts = device.split(".")
-    if len(parts) < 5 or parts[1:3] != ["xdut", "xcore"]:
-        return None, None
-    return parts[3], parts[4] if len(parts) > 5 else None
+    return {device: real_vector(plot, "onoise_" + device) for device in noise_post.device_totals(plot.vectors)}
 
 
 def cascode_names(cells):

@@ -36,7 +36,7 @@ xgpb1 gate_b_top stop_b vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
 xgpb2 gate_b late_a gate_b_top vdd sg13_hv_pmos w=4u l=0.5u ng=2
 
 * dead-time delays: about 50 kOhm of rppd into 255 fF of cmim, an rc of 12.7 ns that varies by about 20 %
-* over the res and cap corners and holds the dead time between 8 ns and 15 ns at every corner
+* over the res and cap corners and holds the dead time between 8.8 ns and 15.5 ns at every corner
 xdna1 delay_a phase_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xdpa1 delay_a phase_a vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 xra delay_a ramp_a vss rppd w=0.5u l=96u
