@@ -6,8 +6,8 @@
 
 * small switches, because the charge that the turning-on switches draw shifts every fold node the same
 * way until the others turn off, and the output stage turns that into a glitch of one sign at both edges
-* (143 uV of chopped offset at tt with 80 um and 28 um, 17 uV at these sizes); the on resistance is then
-* about 700 Ohm (top) and 550 Ohm (bottom), which the static-phase loop rows cover
+* (143 uV of chopped offset at tt with 80 um and 28 um, 17 uV at these sizes, in development runs); the on
+* resistance is then 330 Ohm to 650 Ohm over the corners, which the static-phase loop rows cover
 
 * top, pmos near vdd - 0.25 V
 xpa dnl phase_b cpl vdd sg13_hv_pmos w=16u l=0.5u ng=2

@@ -4,7 +4,7 @@ Chop at twice the rate through the clock bridge
 Symptom
   The first chop_follow run at tt chopped with half periods of 1.0 us to 1.25 us, where clk/32 of the 8 MHz
   clock gives 2 us. The phases were uneven, and the follower error read several millivolts. The logic's own
-  bench in Icarus gave the right periods.
+  bench in Icarus gave the right periods. These runs were development runs, which are not kept.
 
 Cause
   The bench bridged the analog clock into the logic with adc_bridge thresholds of 30 % and 70 % of vdd_dig.

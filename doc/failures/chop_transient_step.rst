@@ -13,5 +13,6 @@ Cause
 
 Fix
   The clock is an analog source bridged into the logic, so every clock edge is a break point of the analog
-  solver, and the chopped transients limit the step to 5 ns. A run then takes about 2 minutes and 20 seconds
-  of CPU time, twice the plan's estimate.
+  solver, and the chopped transients limit the step to 5 ns. A run over four chop periods then took about
+  2 minutes and 20 seconds of CPU time in a development run, twice the plan's estimate, so chop_follow averages
+  over two whole periods, which gave the same offset within 0.01 uV at tt.
