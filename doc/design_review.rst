@@ -301,7 +301,8 @@ schematic of the chopped cells, and README.md's results table names the run that
        switches that turn on then moves every fold node the same way, so CH2 was made small and the drive's
        edges slower (doc/failures/chop_fold_glitch.rst).
      - chop_fold_excursion (project row, at most 50 mV) at every corner and three common modes, from the
-       chop_follow bench. Met at tt, ss_cold and ss_hot; up to 57 mV at ff_hot, in signoff/pending.
+       chop_follow bench. Met at tt, ss_cold and ss_hot; 56.6 mV at ff_hot and 50.7 mV at ff_cold, in
+       signoff/pending.
    * - D2
      - The noise estimate folded the cascodes' flicker noise, although the cascodes sit after CH2, so their
        noise stays at baseband and reaches the input through the fold nodes' output conductance.
