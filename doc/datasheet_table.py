@@ -76,7 +76,8 @@ def main():
     head, rest = text.split(START)
     _, tail = rest.split(END)
     lines = [START, "", f"From {sys.argv[1]}. The Source column says what each figure was simulated on. signoff's "
-             "status reads 'on the schematic' wherever any cell of the run is a schematic, here the bias generator.",
+             "status reads 'on the schematic' wherever any cell of the run is a schematic, here the bias generator and "
+             "the chopped variant's cells.",
              ""]
     for config, title in readme_results.CONFIGS:
         verdict, rows = readme_results.table(config)
