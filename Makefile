@@ -51,6 +51,16 @@ build/logic/lr_chop_clock: logic/lr_chop_clock.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
 
+# the clock logic through the kit's stock OpenROAD flow; its own make keeps the stages up to date
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/lr_chop_clock/base
+
+.PHONY: flow flow-plot
+flow:
+	bash logic/flow.sh
+
+flow-plot: flow
+	$(LAYOUT_PYTHON) doc/core_plot.py $(FLOW_RESULTS)/6_final.gds doc/lr_chop_clock.png 600 600
+
 clean:
 	rm -rf build
 
