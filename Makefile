@@ -3,7 +3,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/laurel_rail.toml
 
-.PHONY: all deps build gds model logic signoff test pytest clean
+.PHONY: all deps build gds model logic gates signoff test pytest clean
 
 all: test
 
@@ -19,13 +19,13 @@ build: deps
 	$(PYTHON) doc/mirror_sizing.py > build/doc/mirror_sizing.rst.part
 	mv build/doc/mirror_sizing.rst.part build/doc/mirror_sizing.rst
 
-signoff: build gds model logic
+signoff: build gds model logic gates
 	signoff run $(CONFIG)
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-test: build gds model logic pytest
+test: build gds model logic gates pytest
 	@echo "open items, signoff/pending:"
 	@grep -v '^#' signoff/pending
 	@for config in $(CONFIGS); do \
@@ -60,6 +60,13 @@ flow:
 
 flow-plot: flow
 	$(LAYOUT_PYTHON) doc/core_plot.py $(FLOW_RESULTS)/6_final.gds doc/lr_chop_clock.png 600 600
+
+# the routed clock logic as a subcircuit of the kit's standard cells, written anew on every make since flow
+# is phony
+gates: build/logic/lr_chop_clock_gates.spice
+
+build/logic/lr_chop_clock_gates.spice: flow logic/gates_spice.py
+	$(PYTHON) logic/gates_spice.py $(FLOW_RESULTS)/6_final.v $@
 
 clean:
 	rm -rf build

@@ -3,10 +3,6 @@ laurel-rail chopped follower with the clock logic running
 .include cells/lr_core_chop.spice
 .include benches/reference.spice
 
-* gmin stepping never finds the chopper drive's state and is skipped; where source stepping fails too, ngspice
-* settles the operating point in time, and the post checks the state
-.option optran=1 0 1 10n 10u 0 gminsteps=0
-
 .param vdd = 3.3
 .param vdd_dig = 1.2
 .param vicm = {vdd/2}
@@ -45,6 +41,20 @@ xdut vdd 0 inp out out ibias vdd_dig chop lr_amp_chop
 * load
 rload out mid 5k
 cload out mid 50p
+
+* operating point from the drive's phase-a levels, which reset holds at every corner, and the follower at vicm:
+* from 0 V on every node neither gmin nor source stepping found the drive's state, and the transient operating
+* point stopped with a time step too small at ss_cold and 0.2 V. Where both still fail, ngspice settles the
+* operating point in time, and the post checks that the follower has settled.
+.option optran=1 1 1 10n 10u 0
+.nodeset v(xdut.xdrive.chop_inv)={vdd_dig} v(xdut.xdrive.chop_buf)=0
++ v(xdut.xdrive.shift_a)={vdd} v(xdut.xdrive.shift_b)=0 v(xdut.xdrive.stop_a)=0 v(xdut.xdrive.stop_b)={vdd}
++ v(xdut.xdrive.gate_a)={vdd} v(xdut.xdrive.gate_b)=0 v(xdut.xdrive.gate_a_n)=0 v(xdut.xdrive.gate_b_n)={vdd}
++ v(xdut.xdrive.drive_a)=0 v(xdut.xdrive.drive_an)={vdd} v(xdut.xdrive.drive_b)={vdd} v(xdut.xdrive.drive_bn)=0
++ v(xdut.phase_a)={vdd} v(xdut.phase_an)=0 v(xdut.phase_b)=0 v(xdut.phase_bn)={vdd}
++ v(xdut.xdrive.delay_a)=0 v(xdut.xdrive.ramp_a)=0 v(xdut.xdrive.late_a)={vdd}
++ v(xdut.xdrive.delay_b)={vdd} v(xdut.xdrive.ramp_b)={vdd} v(xdut.xdrive.late_b)=0
++ v(inp)={vicm} v(out)={vicm} v(xdut.xcore.pair_inp)={vicm} v(xdut.xcore.pair_inn)={vicm}
 
 .control
 save v(out) v(src) v(inp) v(chop) v(xdut.xcore.dnl) v(xdut.xcore.dnr) v(xdut.xcore.dpl) v(xdut.xcore.dpr)

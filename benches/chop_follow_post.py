@@ -8,8 +8,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError, chop, rawfile, runlog  # noqa: E402
 
-# the follower sits settled in phase a until the first rising chop edge, so the window starts there
+# the window starts at the first rising chop edge, once the follower error and its input current have held still
+# over SETTLE_SPAN before it: a state left by a transient operating point may still drift there, with a fraction
+# of a nA moving through the source
 FIRST_EDGE = 0
+SETTLE_SPAN = 1e-6
+SETTLE_ERROR = 10e-9
+SETTLE_CURRENT = 1e-12
 PERIODS = 2
 SOURCE_OHM = 1e3
 FOLD_NODES = ("v(xdut.xcore.dnl)", "v(xdut.xcore.dnr)", "v(xdut.xcore.dpl)", "v(xdut.xcore.dpr)")
@@ -30,12 +35,36 @@ def fold_excursion(time, node, edges):
     return worst
 
 
+def span_before(time, value, edge):
+    """Peak-to-peak of the value over SETTLE_SPAN up to REST_LEAD before the edge, and its value at the end."""
+    end = edge - REST_LEAD
+    begin = end - SETTLE_SPAN
+    if begin < time[0]:
+        raise MeasureError(f"the edge at {edge:.4g} s leaves no {SETTLE_SPAN * 1e6:g} us to settle before it")
+    inside = (time > begin) & (time < end)
+    values = np.concatenate(([np.interp(begin, time, value)], value[inside], [np.interp(end, time, value)]))
+    return float(values.max() - values.min()), float(values[-1])
+
+
+def settled_error(time, error, current, edge):
+    """The follower error just before the edge, once it and the input current have held still before it."""
+    error_move, start_error = span_before(time, error, edge)
+    current_move, _ = span_before(time, current, edge)
+    if not (error_move < SETTLE_ERROR and current_move < SETTLE_CURRENT):
+        raise MeasureError(f"over the {SETTLE_SPAN * 1e6:g} us before the edge at {edge:.4g} s the follower error moves "
+                           f"by {error_move * 1e9:.3g} nV and the input current by {current_move * 1e12:.3g} pA, "
+                           "so the follower has not settled")
+    return start_error
+
+
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     plot, time, rising = chop.chop_record(run_dir / "chop_follow.raw")
 
-    # the transient starts at the operating point
-    start_error_mv = abs(plot["v(out)"].real[0] - plot["v(src)"].real[0]) * 1e3
+    # settled follower before the window
+    error = plot["v(out)"].real - plot["v(src)"].real
+    current = (plot["v(src)"].real - plot["v(inp)"].real) / SOURCE_OHM
+    start_error_mv = settled_error(time, error, current, rising[FIRST_EDGE]) * 1e3
     runlog.require_follower_operating_point(run_dir / "run.log", start_error_mv)
     chop_signal = plot["v(chop)"].real
     falling = chop.chop_edges(time, chop_signal, (np.max(chop_signal) + np.min(chop_signal)) / 2, rising=False)

@@ -3,10 +3,6 @@ laurel-rail chopped variant, loop gain of the follower in a static phase
 .include cells/lr_core_chop.spice
 .include benches/reference.spice
 
-* gmin and source stepping leave the chopper drive without an answer at some corners, so ngspice may settle
-* the operating point in time; a closed follower loop lets it settle, and the post checks the state
-.option optran=1 0 1 10n 10u 0 gminsteps=0
-
 .param vdd = 3.3
 .param vdd_dig = 1.2
 .param vicm = {vdd/2}
@@ -38,6 +34,12 @@ vinject inn out dc 0 ac 1
 
 .control
 save v(out) v(inn) v(src)
+
+* gmin stepping is skipped, and where source stepping loses the chopper drive ngspice settles the operating
+* point in a transient, which the closed follower loop allows and the post checks. That transient ramps every
+* source up from 0 V over its first 2 us, since with the supplies switched on at once it stopped with a time
+* step too small at ff_cold in phase b. The optran command sets the ramp because .option optran ignores it.
+optran 1 0 1 10n 10u 2u
 op
 let op_error_mv = abs(v(out) - v(src)) * 1e3
 print op_error_mv

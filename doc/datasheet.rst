@@ -113,6 +113,76 @@ the sources of the right-branch cascodes in lr_summing, and compensate the loop.
 vbn), the cascode biases (vbcp, vbcn), the tail biases (vbtp, vbtn) and the switch references (vswp, vswn). Each
 cascode bias is a diode whose VGS is that of its cascode plus the drain voltage left for the source below it.
 
+Chopped variant
+---------------
+
+lr_amp_chop moves the first stage's offset and flicker noise to the chop frequency. An input chopper
+(lr_chop_in) swaps inp and inn ahead of both pairs, and a fold chopper (lr_chop_fold) swaps the fold nodes ahead
+of the summing circuit's cascodes. lr_chop_drive shifts the chop phase from vdd_dig to vdd and makes the two
+phases and their complements. The clock logic, lr_chop_clock, divides clk into the chop phase. The chopped cells
+are schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - master clock, 8 MHz typical, at most 16 MHz
+   * - rst_n
+     - input
+     - reset, asserted at once and released through two flip-flops. It holds chop low.
+   * - chop_en
+     - input
+     - chopping on. Low holds phase a from the next half-period boundary.
+   * - sync
+     - input
+     - sampled on clk. It restarts the divider at the start of phase a.
+   * - rate[1:0]
+     - input
+     - chop frequency clk/16, /32, /64 or /128 (250 kHz from 8 MHz with rate at 01)
+   * - chop
+     - output
+     - chop phase at vdd_dig levels, low in phase a, from a flip-flop
+
+chop_en, sync and rate must come from flip-flops on clk. The block times them as inputs of the clk domain that
+arrive at most 20 % of the clock period after the edge, and it does not synchronise them. rst_n may be asserted
+at any time.
+
+The logic is built in the kit's standard cells at vdd_dig and routed by the kit's stock OpenROAD flow
+(doc/lr_chop_clock.png). The table gives the routed block at a clock of 16 MHz with a 5 % derate, each
+standard-cell corner timed alone with the parasitics of the routing (chop_flow bench, run on commit 9b2df2c).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - worst setup or hold slack, slow corner (1.08 V, 125 C)
+     - 1.177 ns
+     - at least 0
+   * - worst setup or hold slack, fast corner (1.32 V, -40 C)
+     - 0.348 ns
+     - at least 0
+   * - routing faults, antenna violations and unrouted nets
+     - 0
+     - 0
+   * - die, core
+     - 100 um square, 60 um square
+     -
+   * - standard cells, their area
+     - 86, 1477 um2
+     -
+
+The chop_follow_gates bench runs the follower at tt and mid-supply with the routed block's gate-level netlist on
+the kit's standard-cell transistors at vdd_dig. Its row, the chopped follower error with the routed clock logic,
+stands in the electrical characteristics with the limit of chopped_follower.
+
 Application notes
 -----------------
 

@@ -372,8 +372,7 @@ extracted leaves and a clean-clone run. Its findings and what became of them:
      - loses margin
      - The chopped variant's loop in each static phase carries the plain amplifier's rows.
      - chop_open_loop_gain, chop_unity_gain_frequency, chop_phase_margin and chop_loop_gain_margin at every
-       corner, three common modes and both phases (6.24 dB at worst). One run of the 30 finds no operating
-       point, so the rows stand in signoff/pending.
+       corner, three common modes and both phases, met in all 30 runs (6.24 dB at worst).
    * - G4
      - Nothing limits the output current into a short.
      - a fault can destroy the output pair
@@ -384,3 +383,55 @@ extracted leaves and a clean-clone run. Its findings and what became of them:
      - figures not all extracted
      - Drawing lr_bias, the chopped cells and both top cells follows.
      - chopped_layout in signoff/pending.
+
+Review of the chopped variant on transistors
+--------------------------------------------
+
+The chopped variant on transistors was read with its cells, drive, logic, open items and the chop_follow
+waveforms of all 16 mismatch samples at tt and 0.2 V. Five faults were found. H4 is fixed, and the others wait
+for the changes that "The chopped variant", subsection "After the first cut", of the architecture carries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - H1
+     - The mean of the two static half-period levels, which chopping cannot cancel, runs from -63 uV to +6 uV
+       over the samples. The summing cascodes' mismatch and VGS difference reach the input as the fold nodes'
+       output conductance over gm_in, and the same path gives 16.8 nV/rtHz of the 10 Hz estimate at ss_hot.
+     - blocks chopped_offset and chop_noise_10hz
+     - Fold nodes of at most 2.5 uS, static and overlap together, at their rest voltages.
+     - Open, chopped_offset and chop_noise_10hz in signoff/pending.
+   * - H2
+     - The input current is the channel charge of CH1 times the difference between the shares that return to
+       the 1 kOhm source and to the output. Dummies on the pair side do not change those shares.
+     - blocks chop_input_bias_current and chopped_follower near vdd
+     - An input node as stiff as the output on the edge's time scale, a MIM capacitor from inp to vss.
+     - Open, in signoff/pending.
+   * - H3
+     - The summing cascodes and the level shifter's pull-downs are shorter than the rated lengths, and the
+       drive's nodes overshoot the rails at chop edges.
+     - reliability
+     - Devices at the rated length, every oxide within 3.3 V at every supply, gates between clamped levels.
+     - Open, device_voltage_margin in signoff/pending.
+   * - H4
+     - chop_follow at ss_cold and 0.2 V, and chop_loop at ff_cold in phase b with the input at vdd - 0.2 V,
+       found no operating point, so five rows had no value at a corner.
+     - rows not measured
+     - chop_follow starts from nodesets at the drive's phase-a levels and the follower at vicm, and its post
+       measures only a settled follower. chop_loop ramps the sources of its transient operating point
+       (Operating point of the chopped variant, in the failure notes).
+     - Every chopped row has a value at every corner, common mode and phase (signoff sim of chop_follow
+       with --samples 0 --seed 1 and of chop_loop, every corner, 2026-12-26). The chop_loop rows are met
+       in all 30 runs.
+   * - H5
+     - With no mismatch the output jumps by about 4.5 mV for some 100 ns at every chop edge, through CH2's
+       channel charge and overlap capacitance and the cascodes into the Miller capacitors.
+     - error for an ADC that samples out of step with the chop clock
+     - CH2's gate edges sloped to a few nanoseconds, with the longer overlap counted in the fold-node budget.
+     - Open, chop_fold_excursion in signoff/pending.

@@ -8,7 +8,7 @@ from measure import MeasureError
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from chop_follow_post import fold_excursion  # noqa: E402
+from chop_follow_post import fold_excursion, settled_error  # noqa: E402
 
 # a fold node at 3.05 V with a spike of known height after each edge, on uneven steps
 EDGES = [2e-6, 4e-6, 6e-6]
@@ -57,3 +57,51 @@ def test_first_edge_after():
     assert first_edge_after(edges, 5.75e-6) == 2
     with pytest.raises(MeasureError):
         first_edge_after(edges, 14e-6)
+
+
+
+# a follower left by a transient operating point: error towards -12 uV and input current towards 1 nA, settling
+# from 1 us on, first rising edge at 2.43 us
+FIRST_EDGE = 2.43e-6
+
+
+def follower(settle_time):
+    time = np.unique(np.concatenate([np.linspace(0, 10e-6, 2001), np.linspace(0.9e-6, 1.3e-6, 401)]))
+    tail = np.exp(-np.clip(time - 1e-6, 0, None) / settle_time)
+    return time, -12e-6 + 0.5 * tail, 1e-9 + 1e-6 * tail
+
+
+def test_settled_follower_gives_error_before_edge():
+    time, error, current = follower(15e-9)
+    assert settled_error(time, error, current, FIRST_EDGE) == pytest.approx(-12e-6, abs=1e-12)
+
+
+def test_settled_state_holds_its_constant_input_current():
+    time, error, current = follower(15e-9)
+    assert settled_error(time, error, current + 5e-9, FIRST_EDGE) == pytest.approx(-12e-6, abs=1e-12)
+
+
+def test_drifting_error_fails():
+    time, error, current = follower(15e-9)
+    error = error + 200e-9 * time / 10e-6
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_error(time, error, current, FIRST_EDGE)
+
+
+def test_drifting_input_current_fails():
+    time, error, current = follower(15e-9)
+    current = current + 0.3e-9 * np.exp(-time / 20e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_error(time, error, current, FIRST_EDGE)
+
+
+def test_follower_still_settling_fails():
+    time, error, current = follower(150e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_error(time, error, current, FIRST_EDGE)
+
+
+def test_edge_too_early_to_settle_fails():
+    time, error, current = follower(15e-9)
+    with pytest.raises(MeasureError, match="no 1 us"):
+        settled_error(time, error, current, 0.8e-6)

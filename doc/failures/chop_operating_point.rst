@@ -25,3 +25,54 @@ Fix
   fails, but each run must then show a follower error below 5 mV at its operating point
   (require_follower_operating_point in measure/runlog.py), which a latched or half-settled state does not.
   The plain amplifier's benches keep the stricter rule of no transient operating point at all.
+
+Two runs without an operating point at the cold corners
+-------------------------------------------------------
+
+Symptom
+  After the fix above, two runs of the chopped benches still found no operating point. The run
+  ``signoff sim signoff/laurel_rail.toml chop_follow --corner ss_cold --at vicm=0.2 --samples 0 -j 1`` failed
+  source stepping, and its transient operating point stopped with a time step too small after 16 seconds. The
+  run ``signoff sim signoff/laurel_rail.toml chop_loop --corner ff_cold --at vicm=vdd-0.2 --at phase=1
+  --samples 0 -j 1`` failed the same way twice, once for the operating point and once for the ac analysis, and
+  took four minutes to do so.
+
+Cause
+  ngspice's transient operating point starts with every node at 0 V and switches every source on at its full
+  value in the first time step. In the chop_follow run the drive then stood in phase b although chop was low,
+  with phase_b at 3.32 V and phase_bn at -0.39 V on a 3 V supply when the step collapsed. In the chop_loop run
+  every node voltage apart from the sources read nan, and ngspice named ibias as the node in trouble.
+
+  A supply ramp at the start of the chop_follow transient, as chop_start has, found the operating point at
+  0 V at every corner but left the follower unsettled for the measurement. Where a current switch of the input
+  stage is off, the boost tail that it feeds is held by leakage alone, and the ramp leaves that node far from
+  its equilibrium. At tt and mid-supply the pmos boost tail stood at 1.97 V at the first chop edge and at
+  1.07 V after 300 us, against 0.43 V at the operating point. Through the input gates its drift moved the
+  input current by up to 1.5 nA within the microsecond before the first chop edge, and the offset at 0.2 V
+  moved by 0.5 uV to 1.0 uV against the runs from an operating point.
+
+Fix
+  chop_follow sets every node of the drive to its phase-a level with .nodeset, since reset holds chop low at
+  every corner, and sets the input and the output to vicm. Gmin stepping is enabled again, and the ss_cold run
+  at 0.2 V now finds its operating point by dynamic gmin stepping and reads -10.61 uV of offset, -27.0 nA of
+  bias current and 41.2 mV of fold-node excursion. The ss_cold runs at mid-supply and at
+  vdd - 0.2 V still settle in time, as they did before, and give the same figures. The post takes its window
+  only when the follower error has moved by less than 10 nV and the input current by less than 1 pA over the
+  microsecond before the first rising chop edge. Runs from an operating point moved by at most 0.13 nV and
+  0.015 pA there, and runs from the supply ramp by at least 44 nV and 440 pA.
+
+  Gmin stepping now finds the operating point before source stepping at 0.2 V at every corner and at vdd - 0.2
+  V at tt, ss_hot and ff_hot. Source stepping still finds it at mid-supply and at ff_cold and vdd - 0.2 V,
+  whose figures stay the same (-9.3094 uV against -9.3095 uV at tt and mid-supply). Where gmin stepping took
+  over, the offset moves by up to 0.40 uV and the bias current by up to 0.2 nA, which is the spread that
+  reltol = 1e-4 leaves on the leakage-held tails. With reltol = 1e-5 both methods give -5.605 uV at tt and 0.2
+  V, against -5.808 uV from source stepping and -6.092 uV from gmin stepping at 1e-4.
+
+  chop_loop keeps its methods and ramps every source up from 0 V over the first 2 us of its transient
+  operating point. It sets the ramp with the optran command, because .option optran ignores the ramp time. The
+  ff_cold run in phase b at vdd - 0.2 V then finds its operating point in 38 seconds and reads 104.17 dB,
+  17.50 MHz, 63.35 degrees of phase margin and 8.22 dB of gain margin. The ramp leaves the boost tails off
+  their equilibrium here too. Forced on the same corner in phase a, it gave 63.29 degrees and 8.24 dB against
+  63.02 degrees and 8.26 dB from the operating point, so this run reads about 0.3 degrees high and 0.03 dB low.
+  The runs that found their operating point by source stepping are unchanged. The ss_cold runs in phase a,
+  which settled in time before as well, moved by at most 0.06 degrees and 0.012 dB.

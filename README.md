@@ -150,14 +150,17 @@ There are two configurations. signoff/laurel_rail.toml (kind models) holds every
 the project's own rows on the whole amplifier and on the chopped variant, with the four drawn leaves extracted
 (capacitance only) and lr_bias and the chopped variant's three cells as schematics. Its chop_follow,
 chop_start and chop_supply benches run lr_chop_clock in Icarus inside ngspice through d_cosim, and chop_logic
-runs the logic's self-checking bench and synthesises it with yosys to the kit's standard cells. signoff/laurel_rail_core.toml (kind analog) checks DRC and LVS of the four leaves and
+runs the logic's self-checking bench and synthesises it with yosys to the kit's standard cells. chop_flow
+routes the logic through the kit's stock OpenROAD flow (logic/flow.sh) and times the routed block at the slow and
+fast standard-cell corners. chop_follow_gates runs the follower at tt with the routed block's gate-level netlist
+on the kit's standard-cell transistors, which logic/gates_spice.py writes as a subcircuit (`make gates`). signoff/laurel_rail_core.toml (kind analog) checks DRC and LVS of the four leaves and
 lr_core, the kit rules LU.b and the wide-line space that the kit's deck leaves out, one row on each block alone,
 and the follower loop on the whole extracted core with its wiring.
 
 Both install the Python packages in requirements.txt with pip and compile the Verilog-A model
-(model/lr_amp.va) with OpenVAF. ngspice 45 with d_cosim, OpenVAF, Icarus Verilog, yosys, signoff and the IHP
-SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` must already be on the machine, and a run stops with an error naming
-what is missing. `make logic` compiles the clock logic for d_cosim.
+(model/lr_amp.va) with OpenVAF. ngspice 45 with d_cosim, OpenVAF, Icarus Verilog, yosys, signoff, the IHP
+SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` and the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and
+KLayout must already be on the machine, and a run stops with an error naming what is missing. `make logic` compiles the clock logic for d_cosim.
 The documentation targets below also install requirements-doc.txt (matplotlib) for the plots.
 `.ci/run` installs make where it is missing, runs `make test` and prints how long it took.
 
@@ -172,6 +175,8 @@ Longer sweeps are make targets whose output is committed with its generator, and
 | `make crossings-extracted` | doc/crossings_extracted.rst, the same on the extracted leaves |
 | `make mirror-table` | doc/mirror_sizing.rst, which the sign-off compares with a fresh one |
 | `make core-plot` | doc/lr_core.png, the drawn core |
+| `make flow` | build/flow/, lr_chop_clock through the kit's stock OpenROAD flow (never committed) |
+| `make flow-plot` | doc/lr_chop_clock.png, the routed clock logic |
 | `make model-parameters` | doc/model_parameters.rst, the model's fitted parameters and its agreement at every corner |
 | `make distortion-model` | doc/distortion_model.rst, THD of the follower at 1 kHz on the model at every corner |
 | `make distortion-transistors` | doc/distortion_transistors.rst, the same on the extracted leaves at tt |
@@ -206,16 +211,21 @@ lr_chop_clock, in the kit's standard cells at vdd_dig:
 | rate[1:0] | input | chop frequency clk/16, /32, /64 or /128 |
 | chop | output | 50 % square wave from a flip-flop; a change of chop_en or rate takes effect at the next half-period boundary |
 
-chop_en, sync and rate must come from the clk domain.
+chop_en, sync and rate must come from flip-flops on clk, because the block times them as inputs of the clk
+domain, arriving at most 20 % of the clock period after the edge, and does not synchronise them. rst_n may be
+asserted at any time, and its release passes through two flip-flops. The routed block (doc/lr_chop_clock.png)
+is 100 um square and holds 86 standard cells on a 60 um core. At a clock of 16 MHz with a 5 % derate its worst
+slack is 1.177 ns at the slow standard-cell corner (1.08 V, 125 C) and 0.348 ns at the fast one (1.32 V,
+-40 C), with no routing fault, antenna violation or unrouted net (chop_flow bench, run on commit 9b2df2c).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; lr_bias and the chopped variant's cells, not drawn yet, keep estimated wire loads |
-| logic/ | lr_chop_clock in SystemVerilog, its reference model and its self-checking bench |
+| logic/ | lr_chop_clock in SystemVerilog, its reference model, its self-checking bench, its flow script and settings (flow.sh, flow/) and the converter of the routed netlist to SPICE (gates_spice.py) |
 | layout/ | the klayout.db script of the drawn core |
-| benches/ | plain ngspice testbenches, their post scripts and the command benches (iq_spread, headroom, kit_rules, model_step, chop_logic, device_voltage) |
+| benches/ | plain ngspice testbenches, their post scripts and the command benches (iq_spread, headroom, kit_rules, model_step, chop_logic, chop_flow, device_voltage) |
 | model/ | the Verilog-A model, its characterisation decks and fitting code, and the distortion deck |
 | measure/ | the raw-file and netlist readers, the loop, settling, distortion and worst-case measures, the chop-period average, the chopped noise estimate, the device-voltage measurement and the kit-rule measurement |
 | signoff/ | the two configurations, the locked limits and the open items |
