@@ -426,9 +426,8 @@ for the changes that "The chopped variant", subsection "After the first cut", of
      - chop_follow starts from nodesets at the drive's phase-a levels and the follower at vicm, and its post
        measures only a settled follower. chop_loop ramps the sources of its transient operating point
        (Operating point of the chopped variant, in the failure notes).
-     - Every chopped row has a value at every corner, common mode and phase (signoff sim of chop_follow
-       with --samples 0 --seed 1 and of chop_loop, every corner, 2026-12-26). The chop_loop rows are met
-       in all 30 runs.
+     - Every chopped row has a value at every corner, common mode and phase (the clean-clone run of .ci/run
+       on commit 5640f55). The chop_loop rows are met in all 30 runs.
    * - H5
      - With no mismatch the output jumps by about 4.5 mV for some 100 ns at every chop edge, through CH2's
        channel charge and overlap capacitance and the cascodes into the Miller capacitors.

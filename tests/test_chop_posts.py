@@ -59,7 +59,6 @@ def test_first_edge_after():
         first_edge_after(edges, 14e-6)
 
 
-
 # a follower left by a transient operating point: error towards -12 uV and input current towards 1 nA, settling
 # from 1 us on, first rising edge at 2.43 us
 FIRST_EDGE = 2.43e-6
