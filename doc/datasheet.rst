@@ -154,7 +154,9 @@ at any time.
 
 The logic is built in the kit's standard cells at vdd_dig and routed by the kit's stock OpenROAD flow
 (doc/lr_chop_clock.png). The table gives the routed block at a clock of 16 MHz with a 5 % derate, each
-standard-cell corner timed alone with the parasitics of the routing (chop_flow bench in the clean-clone run of .ci/run on commit 5640f55).
+standard-cell corner timed alone with the parasitics of the routing. The slacks and the violations come from the
+chop_flow bench, and the cell count and area from the flow's final report of `make flow`, both in the
+clean-clone run of .ci/run on commit 5640f55.
 
 .. list-table::
    :header-rows: 1

@@ -13,6 +13,8 @@ export CORE_AREA = 20 20 80 80
 
 # both standard-cell corners repaired in one session
 export CORNERS = slow fast
+
+# hold repaired to 0.25 ns, since 0.1 ns left 0.078 ns at the fast corner after routing
 export HOLD_SLACK_MARGIN = 0.25
 export SETUP_SLACK_MARGIN = 0.1
 

@@ -217,7 +217,9 @@ domain, arriving at most 20 % of the clock period after the edge, and does not s
 asserted at any time, and its release passes through two flip-flops. The routed block (doc/lr_chop_clock.png)
 is 100 um square and holds 86 standard cells on a 60 um core. At a clock of 16 MHz with a 5 % derate its worst
 slack is 1.177 ns at the slow standard-cell corner (1.08 V, 125 C) and 0.348 ns at the fast one (1.32 V,
--40 C), with no routing fault, antenna violation or unrouted net (chop_flow bench in the clean-clone run of .ci/run on commit 5640f55).
+-40 C), with no routing fault, antenna violation or unrouted net. The slacks and violations come from the
+chop_flow bench, and the cell count from the flow's final report of `make flow`, both in the clean-clone run of
+.ci/run on commit 5640f55.
 
 ## Files
 
