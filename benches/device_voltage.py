@@ -107,11 +107,14 @@ def waveforms(raw, nodes):
     return time, voltages
 
 
+LABELS = {"vgs": "vgs", "vds": "vds", "vgd": "vgd", "rail": "beyond a rail by"}
+
+
 def describe(row, count, chopped):
     device = row.device
     more = f" and {count - 1} alike" if count > 1 else ""
     return (f"{device.path}{more} ({device.cell}, {device.model} {device.length * 1e6:.3g} um, gate {device.gate},"
-            f" channel {device.drain} {device.source}), {row.kind} {row.volts:.4f} V against {row.rating:.2f} V"
+            f" channel {device.drain} {device.source}), {LABELS[row.kind]} {row.volts:.4f} V against {row.rating:.2f} V"
             f" at {row.time * 1e6:.3f} us, {event(row.time, chopped)}")
 
 
@@ -147,7 +150,7 @@ def main():
     top, files, _, instance = VARIANTS[variant]
 
     found = devices(variant, netlist)
-    nodes = sorted({net for device in found for net in (device.drain, device.gate, device.source)} - {"0"})
+    nodes = sorted({net for device in found for net in (device.drain, device.gate, device.source)} - {"0"} | {"vdd"})
 
     params = {"vdd": vdd}
     body = [f".include {ROOT / name}" for name in files] + [""] + stimulus()

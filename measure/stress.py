@@ -10,18 +10,21 @@ from . import MeasureError, _real_vector
 __all__ = ["KINDS", "THICK", "THIN", "RATINGS", "Device", "Stress", "MeasureError", "subcircuits", "flatten",
            "rating", "largest", "assess"]
 
-# ratings in volts
-# The SG13G2 Process Specification (Rev. 1.2) limits VGS of the 1.2 V devices to 1.65 V at 125 C in sections 2.1
-# (NMOS) and 2.2 (PMOS). In sections 2.4 (HV-NMOS) and 2.5 (HV-PMOS) it limits VGS of the 3.3 V devices to 3.3 V
-# at 27 C for a gate length of at least 0.6 um (nmos) or 0.5 um (pmos). It gives no VDS or VGD limit, no limit of
-# the 3.3 V devices at another temperature and none for their shorter gates. Its breakdown voltages (BVDSS) are
-# taken with the gate off and are no operating limit.
-# Everything else here is assumed and is no rating of the kit. VDS and VGD are held to the limit of VGS, every
-# figure holds at every corner temperature, and a 3.3 V device with a gate shorter than its rated length is held
-# to the 1.65 V of the 1.2 V devices.
-KINDS = ("vgs", "vds", "vgd")
-THICK = {"vgs": 3.3, "vds": 3.3, "vgd": 3.3}
-THIN = {"vgs": 1.65, "vds": 1.65, "vgd": 1.65}
+# ratings in volts, each from the SG13G2 Process Specification (Rev. 1.2) or stated as an assumption
+# - rating: VGS of the 1.2 V devices at most 1.65 V at 125 C (sections 2.1, NMOS, and 2.2, PMOS)
+# - rating: VGS of the 3.3 V devices at most 3.3 V at 27 C for a gate of at least 0.6 um (section 2.4, HV-NMOS)
+#   or 0.5 um (section 2.5, HV-PMOS); no rating is given for a shorter gate
+# - rating: an off-state breakdown (BVDSS) of at least 5.3 V for the 3.3 V devices (sections 2.4 and 2.5), taken
+#   with the gate off, which is no operating limit
+# - assumption: VGD is held to the limit of VGS, because the same oxide lies under the gate's drain end
+# - assumption: VDS of a 3.3 V device is held to the highest supply, 3.6 V, and no node goes more than 0.1 V
+#   beyond a rail, so that no junction comes near conduction
+# - assumption: every figure holds at every corner temperature
+# - assumption: a 3.3 V device shorter than its rated length is held to the 1.65 V of the 1.2 V devices, and VDS
+#   of a 1.2 V device to the same 1.65 V
+KINDS = ("vgs", "vds", "vgd", "rail")
+THICK = {"vgs": 3.3, "vds": 3.6, "vgd": 3.3, "rail": 0.1}
+THIN = {"vgs": 1.65, "vds": 1.65, "vgd": 1.65, "rail": 0.1}
 
 # model: shortest rated gate length in m, rating at or above it, rating below it
 RATINGS = {
@@ -172,9 +175,11 @@ def _node(voltages, net, size):
     return wave
 
 
-def largest(time, voltages, device):
-    """Largest |VGS|, |VDS| and |VGD| of one device, each with the time at which it occurs."""
+def largest(time, voltages, device, rails=("vdd", "0")):
+    """Largest |VGS|, |VDS| and |VGD| of one device and the furthest that a terminal goes beyond the rails, each
+    with the time at which it occurs."""
     drain, gate, source = (_node(voltages, net, time.size) for net in (device.drain, device.gate, device.source))
+    high, low = (_node(voltages, net, time.size) for net in rails)
 
     # the channel end at the lower voltage (nmos) or the higher (pmos) is taken as the source at each point,
     # because an extraction may name a finger's ends either way round and a switch conducts both ways
@@ -182,7 +187,9 @@ def largest(time, voltages, device):
         source_end, drain_end = np.minimum(drain, source), np.maximum(drain, source)
     else:
         source_end, drain_end = np.maximum(drain, source), np.minimum(drain, source)
-    waves = {"vgs": gate - source_end, "vds": drain_end - source_end, "vgd": gate - drain_end}
+    beyond = np.max([np.maximum(wave - high, low - wave) for wave in (drain, gate, source)], axis=0)
+    waves = {"vgs": gate - source_end, "vds": drain_end - source_end, "vgd": gate - drain_end,
+             "rail": np.maximum(beyond, 0.0)}
 
     found = {}
     for kind, wave in waves.items():
@@ -191,10 +198,11 @@ def largest(time, voltages, device):
     return found
 
 
-def assess(time, voltages, devices):
+def assess(time, voltages, devices, rails=("vdd", "0")):
     """Each device's largest voltage of each kind against its rating, the smallest margin first.
 
-    'voltages' maps an ngspice node name to its waveform over 'time'; node 0 needs none.
+    'voltages' maps an ngspice node name to its waveform over 'time'; node 0 needs none. 'rails' names the
+    highest and the lowest supply node.
     """
     if not devices:
         raise MeasureError("no device to check")
@@ -207,7 +215,7 @@ def assess(time, voltages, devices):
     rows = []
     for device in devices:
         limits = rating(device.model, device.length)
-        for kind, (volts, at) in largest(time, voltages, device).items():
+        for kind, (volts, at) in largest(time, voltages, device, rails).items():
             rows.append(Stress(device, kind, volts, limits[kind], at))
     rows.sort(key=lambda row: (row.margin, row.device.path, KINDS.index(row.kind)))
     return rows

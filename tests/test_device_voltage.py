@@ -19,6 +19,7 @@ C0 out vss 1f
 """
 
 TIME = np.array([0.0, 1e-6, 2e-6, 3e-6])
+SUPPLY = np.full(4, 3.6)
 
 
 def device(path, model="sg13_hv_nmos", length=1e-6, nets=("d", "g", "s")):
@@ -48,42 +49,61 @@ def test_margin_of_known_waveforms():
         "d": np.array([0.0, 3.0, 0.2, 0.0]),
         "g": np.array([0.0, 0.0, 3.4, 1.0]),
         "s": np.zeros(4),
+        "vdd": SUPPLY,
     }
     rows = assess(TIME, voltages, [device("xdut.x1")])
     assert (rows[0].kind, rows[0].time) == ("vgs", 2e-6)
     assert rows[0].margin == pytest.approx(THICK["vgs"] - 3.4)
-    assert {row.kind: row.volts for row in rows} == pytest.approx({"vgs": 3.4, "vds": 3.0, "vgd": 3.2})
+    assert {row.kind: row.volts for row in rows} == pytest.approx({"vgs": 3.4, "vds": 3.0, "vgd": 3.2, "rail": 0.0})
 
 
 def test_source_is_the_lower_end_of_an_nmos_either_way_round():
-    voltages = {"hi": np.full(4, 3.0), "g": np.full(4, 1.0), "lo": np.zeros(4)}
+    voltages = {"hi": np.full(4, 3.0), "g": np.full(4, 1.0), "lo": np.zeros(4), "vdd": SUPPLY}
     forward = assess(TIME, voltages, [device("xdut.x1", nets=("hi", "g", "lo"))])
     reverse = assess(TIME, voltages, [device("xdut.x1", nets=("lo", "g", "hi"))])
     assert [(row.kind, row.volts) for row in forward] == [(row.kind, row.volts) for row in reverse]
-    assert {row.kind: row.volts for row in forward} == pytest.approx({"vgs": 1.0, "vds": 3.0, "vgd": 2.0})
+    assert {row.kind: row.volts for row in forward} == pytest.approx({"vgs": 1.0, "vds": 3.0, "vgd": 2.0, "rail": 0.0})
 
 
 def test_worst_device_does_not_depend_on_order():
-    voltages = {"d": np.array([0.0, 1.0, 1.0, 0.0]), "g": np.array([0.0, 1.0, 1.2, 0.0]), "s": np.zeros(4)}
+    voltages = {"d": np.array([0.0, 1.0, 1.0, 0.0]), "g": np.array([0.0, 1.0, 1.6, 0.0]), "s": np.zeros(4),
+                "vdd": SUPPLY}
     long = device("xdut.long")
     short = device("xdut.short_b", length=0.45e-6)
     twin = device("xdut.short_a", length=0.45e-6)
     for devices in ([long, short, twin], [twin, short, long]):
         rows = assess(TIME, voltages, devices)
         assert (rows[0].device.path, rows[0].kind) == ("xdut.short_a", "vgs")
-        assert rows[0].margin * 1e3 == pytest.approx((THIN["vgs"] - 1.2) * 1e3)
+        assert rows[0].margin * 1e3 == pytest.approx((THIN["vgs"] - 1.6) * 1e3)
 
 
 def test_over_rating_is_a_negative_margin():
-    voltages = {"d": np.array([0.0, 2.0, 2.0, 0.0]), "g": np.array([0.0, 1.0, 1.0, 0.0]), "s": np.zeros(4)}
+    voltages = {"d": np.array([0.0, 2.0, 2.0, 0.0]), "g": np.array([0.0, 1.0, 1.0, 0.0]), "s": np.zeros(4),
+                "vdd": SUPPLY}
     rows = assess(TIME, voltages, [device("xdut.x1", model="sg13_hv_pmos", length=0.4e-6)])
     assert rows[0].kind == "vds"
     assert rows[0].margin == pytest.approx(THIN["vds"] - 2.0)
 
 
+def test_drain_source_held_to_the_supply():
+    voltages = {"d": np.array([0.0, 3.5, 3.6, 0.0]), "g": np.zeros(4), "s": np.zeros(4), "vdd": SUPPLY}
+    rows = assess(TIME, voltages, [device("xdut.x1")])
+    assert {row.kind: row.margin for row in rows}["vds"] == pytest.approx(THICK["vds"] - 3.6)
+    assert THICK["vds"] == pytest.approx(3.6)
+
+
+def test_node_beyond_a_rail():
+    voltages = {"d": np.array([0.0, 3.9, 3.3, 0.0]), "g": np.array([0.0, 0.0, -0.15, 0.0]), "s": np.zeros(4),
+                "vdd": np.full(4, 3.3)}
+    rows = assess(TIME, voltages, [device("xdut.x1")])
+    rail = {row.kind: row for row in rows}["rail"]
+    assert (rail.volts, rail.time) == pytest.approx((0.6, 1e-6))
+    assert rail.margin == pytest.approx(THICK["rail"] - 0.6)
+
+
 def test_dummy_counts_at_zero_volts():
-    rows = assess(TIME, {}, [device("xdut.x2", nets=("0", "0", "0"))])
-    assert len(rows) == 3
+    rows = assess(TIME, {"vdd": SUPPLY}, [device("xdut.x2", nets=("0", "0", "0"))])
+    assert len(rows) == 4
     assert all(row.volts == 0 for row in rows)
 
 
