@@ -6,6 +6,7 @@ laurel-rail chopped follower with the clock logic running
 .param vdd = 3.3
 .param vdd_dig = 1.2
 .param vicm = {vdd/2}
+.param rsource = 1k
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -34,7 +35,7 @@ rchop chop_logic chop 500
 
 * input through the source resistance
 vin src 0 {vicm}
-rsrc src inp 1k
+rsrc src inp {rsource}
 
 xdut vdd 0 inp out out ibias vdd_dig chop lr_amp_chop
 
@@ -57,7 +58,7 @@ cload out mid 50p
 + v(inp)={vicm} v(out)={vicm} v(xdut.xcore.pair_inp)={vicm} v(xdut.xcore.pair_inn)={vicm}
 
 .control
-save v(out) v(src) v(inp) v(chop) v(xdut.xcore.dnl) v(xdut.xcore.dnr) v(xdut.xcore.dpl) v(xdut.xcore.dpr)
+save v(out) v(src) v(inp) v(chop) i(vin) v(xdut.xcore.dnl) v(xdut.xcore.dnr) v(xdut.xcore.dpl) v(xdut.xcore.dpr)
 * steps of 10 ns or more ended in "timestep too small" at chop edges
 tran 5n 10.6u 0 5n
 
@@ -67,6 +68,6 @@ if t_end < 10.599u
   quit 1
 end
 
-write chop_follow.raw v(out) v(src) v(inp) v(chop) v(xdut.xcore.dnl) v(xdut.xcore.dnr) v(xdut.xcore.dpl) v(xdut.xcore.dpr)
+write chop_follow.raw v(out) v(src) v(inp) v(chop) i(vin) v(xdut.xcore.dnl) v(xdut.xcore.dnr) v(xdut.xcore.dpl) v(xdut.xcore.dpr)
 .endc
 .end

@@ -46,7 +46,7 @@ rload out mid 5k
 cload out mid 50p
 
 .control
-save v(out) v(src) v(inp) v(chop) v(xdut.xcore.dnl) v(xdut.xcore.dnr) v(xdut.xcore.dpl) v(xdut.xcore.dpr)
+save v(out) v(src) v(inp) v(chop) i(vin) v(xdut.xcore.dnl) v(xdut.xcore.dnr) v(xdut.xcore.dpl) v(xdut.xcore.dpr)
 * steps of 10 ns or more ended in "timestep too small" at chop edges
 tran 5n 10.4u 0 5n
 
@@ -57,6 +57,6 @@ if t_end < 10.399u
 end
 
 * written under the plain bench's name, so its post reads this run as well
-write chop_follow.raw v(out) v(src) v(inp) v(chop) v(xdut.xcore.dnl) v(xdut.xcore.dnr) v(xdut.xcore.dpl) v(xdut.xcore.dpr)
+write chop_follow.raw v(out) v(src) v(inp) v(chop) i(vin) v(xdut.xcore.dnl) v(xdut.xcore.dnr) v(xdut.xcore.dpl) v(xdut.xcore.dpr)
 .endc
 .end

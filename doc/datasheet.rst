@@ -122,6 +122,12 @@ of the summing circuit's cascodes. lr_chop_drive shifts the chop phase from vdd_
 phases and their complements. The clock logic, lr_chop_clock, divides clk into the chop phase. The chopped cells
 are schematics with estimated wire loads.
 
+The chopped variant's input capacitance is 40 pF from inp to vss, a MIM capacitor in lr_core_chop, and the plain
+amplifier has none. The capacitor keeps inp as stiff as the output on the time scale of a chop edge, so the
+input chopper's switching charge splits alike between the two inputs whatever the source resistance, and the
+input bias current stays small through a 1 kOhm or a 100 Ohm source (doc/failures/chop_input_current.rst). A
+source of resistance R sees the input low-pass filtered at 1 / (2 pi R 40 pF), 4 MHz at 1 kOhm.
+
 .. list-table::
    :header-rows: 1
    :widths: 14 12 74

@@ -1,0 +1,22 @@
+Input bias current of the chopped variant
+=========================================
+
+Symptom
+  The first transistor cut of the chopped variant drew -29.0 nA to 65.7 nA through the 1 kOhm source over the
+  corners, largest near the rails, against the 5 nA of chop_input_bias_current (the clean-clone run of .ci/run
+  on commit 5640f55). Its static part was about 0.1 nA. Figures in this note come from development runs of
+  chop_follow with signoff sim on 2026-12-26, which are not kept, unless a run is named.
+
+Cause
+  At each edge an input chopper gate's channel charge leaves partly to its source side and partly to the pair
+  side, and the next gate to close on that pair node draws the charge back from its own source. Over a period
+  the charge taken from inp is the channel charge times the difference between the shares that return to inp's
+  side and to inn's. inn is the output, about 100 Ohm on the edge's time scale, and inp was the 1 kOhm source.
+  The half-size dummies on the pair side cannot change those shares.
+
+Fix
+  A MIM capacitor from inp to vss in lr_core_chop makes inp as stiff as the output on the edge's time scale.
+  At 20 pF the current read -1.0 nA, 1.2 nA and 5.7 nA at tt and 0.2 V, mid-supply and vdd - 0.2 V, and 0.7 nA
+  to 4.5 nA through a 100 Ohm source. At 40 pF it read 1.2 nA and 3.5 nA at tt and 3.9 nA at ff_hot at
+  mid-supply and vdd - 0.2 V, and the follower error near vdd fell from -41.8 uV to 10.4 uV at tt. The
+  capacitor is 40 pF, four squares of 81.6 um, and the datasheet states it as the variant's input capacitance.
