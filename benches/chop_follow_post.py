@@ -18,6 +18,10 @@ SETTLE_CURRENT = 1e-12
 PERIODS = 2
 SOURCE_OHM = 1e3
 FOLD_NODES = ("v(xdut.xcore.dnl)", "v(xdut.xcore.dnr)", "v(xdut.xcore.dpl)", "v(xdut.xcore.dpr)")
+# each half period is static from STATIC_GUARD after its starting edge, where the follower error has settled to
+# within STATIC_SPREAD peak to peak: it settles within 300 ns at every corner and common mode
+STATIC_GUARD = 500e-9
+STATIC_SPREAD = 1e-6
 # a fold node's rest voltage is read this long before a chop edge, and its excursion for this long after
 REST_LEAD = 50e-9
 EXCURSION_SPAN = 300e-9
@@ -57,6 +61,19 @@ def settled_error(time, error, current, edge):
     return start_error
 
 
+def static_halves(time, error, rising, falling, begin, end):
+    """Half periods of the follower error in the window, phase a (chop low) first, then phase b."""
+    edges = sorted([(edge, True) for edge in rising if begin <= edge <= end] +
+                   [(edge, False) for edge in falling if begin <= edge <= end])
+    directions = [rising_edge for _, rising_edge in edges]
+    if len(edges) < 3 or any(first == second for first, second in zip(directions, directions[1:])):
+        raise MeasureError(f"the window from {begin:.6g} s to {end:.6g} s holds no alternating chop edges")
+    halves = chop.half_periods(time, error, [edge for edge, _ in edges], STATIC_GUARD, STATIC_SPREAD)
+    phase_a = [half for half, (_, rising_edge) in zip(halves, edges) if not rising_edge]
+    phase_b = [half for half, (_, rising_edge) in zip(halves, edges) if rising_edge]
+    return phase_a, phase_b
+
+
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     plot, time, rising = chop.chop_record(run_dir / "chop_follow.raw")
@@ -77,7 +94,14 @@ def main():
     edges = [edge for edge in np.concatenate([rising, falling]) if out.begin <= edge < out.end]
     excursion = max(fold_excursion(time, plot[name].real, edges) for name in FOLD_NODES)
 
+    # unchopped offset, the mean of the static levels of the two phases
+    phase_a, phase_b = static_halves(time, error, rising, falling, out.begin, out.end)
+    static = (np.mean([half.level for half in phase_a]) + np.mean([half.level for half in phase_b])) / 2
+    departure = max(half.departure for half in phase_a + phase_b)
+
     print(f"offset_uv = {(out.average - source.average) * 1e6:.5g}")
+    print(f"static_offset_uv = {static * 1e6:.5g}")
+    print(f"departure_mv = {departure * 1e3:.5g}")
     print(f"ripple_mv = {out.peak_to_peak * 1e3:.5g}")
     print(f"bias_na = {bias.average * 1e9:.5g}")
     print(f"fold_excursion_mv = {excursion * 1e3:.5g}")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.chop import PERIOD_TOLERANCE, ChopAverage, chop_average, chop_edges
+from measure.chop import PERIOD_TOLERANCE, ChopAverage, chop_average, chop_edges, half_periods
 from measure.chopnoise import density_at, folded_density
 
 PERIOD = 4e-6
@@ -268,3 +268,90 @@ def test_folding_rejected(freq, density, fchop, at):
 def test_density_outside_sweep(at):
     with pytest.raises(MeasureError):
         density_at(FREQ, flicker(FREQ), at)
+
+
+# half periods: static levels of 20 uV and -60 uV, each reached 20 ns after its edge with a decaying spike of
+# known height
+
+HALF = PERIOD / 2
+LEVELS = (20e-6, -60e-6)
+GUARD = 500e-9
+LATE = 20e-9
+HALF_EDGES = FIRST + HALF * np.arange(2 * COUNT)
+HALF_TIME = np.unique(np.concatenate([uneven_time(), HALF_EDGES + LATE]))
+
+
+def halves_wave(spikes, tail=20e-9):
+    time = HALF_TIME.copy()
+    value = np.full(time.size, LEVELS[1])
+    for index, (edge, spike) in enumerate(zip(HALF_EDGES, spikes)):
+        after = time >= edge + LATE
+        value[after] = LEVELS[index % 2] + spike * np.exp(-(time[after] - edge - LATE) / tail)
+    return time, value, HALF_EDGES
+
+
+def test_levels_split_exactly():
+    spikes = 4.5e-3 * np.where(np.arange(2 * COUNT) % 2, -1, 1)
+    time, value, edges = halves_wave(spikes)
+    halves = half_periods(time, value, edges[:5], GUARD, 1e-9)
+    assert len(halves) == 4
+    for index, half in enumerate(halves):
+        assert half.begin == edges[index] and half.end == edges[index + 1]
+        assert half.settled == pytest.approx(edges[index] + GUARD)
+        assert half.level == pytest.approx(LEVELS[index % 2], abs=1e-12)
+        assert half.spread < 1e-9
+    assert np.mean([half.level for half in halves]) == pytest.approx(np.mean(LEVELS), abs=1e-12)
+
+
+def test_departure_on_a_known_glitch():
+    # the step from the other level counts, so a half period without a glitch departs by the 80 uV between levels
+    spikes = np.zeros(2 * COUNT)
+    spikes[2] = 3e-3
+    spikes[3] = -1e-3
+    time, value, edges = halves_wave(spikes)
+    halves = half_periods(time, value, edges[:6], GUARD, 1e-9)
+    assert halves[2].departure == pytest.approx(3e-3, rel=1e-6)
+    assert halves[3].departure == pytest.approx(1e-3, rel=1e-6)
+    assert halves[1].departure == pytest.approx(LEVELS[0] - LEVELS[1], rel=1e-6)
+    assert max(half.departure for half in halves) == pytest.approx(3e-3, rel=1e-6)
+
+
+def test_unsettled_level_fails():
+    time, value, edges = halves_wave(4.5e-3 * np.ones(2 * COUNT), tail=200e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        half_periods(time, value, edges[:3], GUARD, 1e-6)
+
+
+def test_drifting_level_fails():
+    time, value, edges = halves_wave(np.zeros(2 * COUNT))
+    with pytest.raises(MeasureError, match="not settled"):
+        half_periods(time, value + 1e-6 * time / 1e-6, edges[:3], GUARD, 1e-6)
+
+
+@pytest.mark.parametrize("edges, guard, tolerance", [
+    ([FIRST], GUARD, 1e-6),
+    ([FIRST + HALF, FIRST], GUARD, 1e-6),
+    ([FIRST, FIRST + HALF, STOP + 1e-6], GUARD, 1e-6),
+    ([FIRST, FIRST + HALF], HALF, 1e-6),
+    ([FIRST, FIRST + HALF], -1e-9, 1e-6),
+    ([FIRST, FIRST + HALF], GUARD, 0.0),
+    ([FIRST, math.nan], GUARD, 1e-6),
+    ("edges", GUARD, 1e-6),
+])
+def test_halves_rejected(edges, guard, tolerance):
+    time, value, _ = halves_wave(np.zeros(2 * COUNT))
+    with pytest.raises(MeasureError):
+        half_periods(time, value, edges, guard, tolerance)
+
+
+@pytest.mark.parametrize("cut", ["nan", "short", "backwards"])
+def test_halves_garbled_waveform(cut):
+    time, value, edges = halves_wave(np.zeros(2 * COUNT))
+    if cut == "nan":
+        value[100] = math.nan
+    elif cut == "short":
+        value = value[:-1]
+    else:
+        time = time[::-1]
+    with pytest.raises(MeasureError):
+        half_periods(time, value, edges[:3], GUARD, 1e-6)

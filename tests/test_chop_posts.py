@@ -8,7 +8,7 @@ from measure import MeasureError
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from chop_follow_post import fold_excursion, settled_error  # noqa: E402
+from chop_follow_post import STATIC_GUARD, fold_excursion, settled_error, static_halves  # noqa: E402
 
 # a fold node at 3.05 V with a spike of known height after each edge, on uneven steps
 EDGES = [2e-6, 4e-6, 6e-6]
@@ -104,3 +104,49 @@ def test_edge_too_early_to_settle_fails():
     time, error, current = follower(15e-9)
     with pytest.raises(MeasureError, match="no 1 us"):
         settled_error(time, error, current, 0.8e-6)
+
+
+# a follower error with static levels of -30 uV in phase a and 10 uV in phase b, reached 15 ns after each
+# chop edge through a spike of 4.5 mV that decays in 25 ns, rising edges every 4 us from 2.43 us
+PHASE_A, PHASE_B = -30e-6, 10e-6
+RISING = 2.43e-6 + 4e-6 * np.arange(4)
+FALLING = RISING[:3] + 2e-6
+
+
+def chopped_error(spike=4.5e-3, tail=25e-9):
+    edges = np.sort(np.concatenate([RISING, FALLING]))
+    time = np.unique(np.concatenate([np.arange(0, 15e-6, 5e-9), edges + 15e-9]))
+    error = np.full(time.size, PHASE_A)
+    for edge in edges:
+        after = time >= edge + 15e-9
+        level = PHASE_B if edge in RISING else PHASE_A
+        error[after] = level + spike * np.exp(-(time[after] - edge - 15e-9) / tail)
+    return time, error
+
+
+def test_static_levels_by_phase():
+    time, error = chopped_error()
+    phase_a, phase_b = static_halves(time, error, RISING, FALLING, RISING[0], RISING[2])
+    assert len(phase_a) == len(phase_b) == 2
+    assert all(half.level == pytest.approx(PHASE_A, abs=1e-12) for half in phase_a)
+    assert all(half.level == pytest.approx(PHASE_B, abs=1e-12) for half in phase_b)
+    assert all(half.settled - half.begin == pytest.approx(STATIC_GUARD) for half in phase_a + phase_b)
+    assert max(half.departure for half in phase_a + phase_b) == pytest.approx(4.5e-3, rel=1e-6)
+
+
+def test_missing_falling_edge_fails():
+    time, error = chopped_error()
+    with pytest.raises(MeasureError, match="alternating"):
+        static_halves(time, error, RISING, FALLING[[0, 2]], RISING[0], RISING[2])
+
+
+def test_window_without_edges_fails():
+    time, error = chopped_error()
+    with pytest.raises(MeasureError, match="alternating"):
+        static_halves(time, error, RISING, FALLING, 14e-6, 15e-6)
+
+
+def test_slow_follower_fails():
+    time, error = chopped_error(tail=150e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        static_halves(time, error, RISING, FALLING, RISING[0], RISING[2])
