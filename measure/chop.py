@@ -172,7 +172,8 @@ def half_periods(time, value, edges, guard, tolerance):
         spread = float(settled_value.max() - settled_value.min())
         if spread > tolerance:
             raise MeasureError(f"the value moves by {spread:.4g} over the settled part from {settled:.6g} s to "
-                               f"{end:.6g} s, more than {tolerance:g}, so it has not settled {guard:g} s after the edge")
+                               f"{end:.6g} s, more than {tolerance:g}, so it has not settled {guard:g} s after "
+                               "the edge")
         _, moving = _span(time, value, float(begin), settled)
         departure = float(np.max(np.abs(moving - level)))
         halves.append(HalfPeriod(float(begin), float(settled), float(end), level, spread, departure))
