@@ -12,12 +12,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import noise_post  # noqa: E402
-from measure import MeasureError, chopnoise, netlist, rawfile, runlog  # noqa: E402
+from measure import MeasureError, chop, chopnoise, netlist, rawfile, runlog  # noqa: E402
 from noise_post import place  # noqa: E402
 
 FCHOP = re.compile(r"^fchop_hz = (\S+)$")
 PLOT = "noise spectral density curves"
 FREQUENCIES = (("10", 10.0), ("100k", 100e3))
+OVERLAP_RAW = "chop_overlap.raw"
 
 
 def chop_frequency(log):
@@ -86,10 +87,17 @@ def device_totals(plot):
 
 
 def cascode_names(cells):
-    names = set()
+    """The summing cascodes by name, each with the fold node that its source reaches in phase a."""
+    nodes = {sources[0]: node for node, sources in chop.FOLD_NODES.items()}
+    names = {}
     for model in netlist.MOS_MODELS:
         for gate in ("vbcp", "vbcn"):
-            names.update(device.name for device in netlist.kit_devices(cells, "lr_summing", model, gate=gate))
+            for device in netlist.kit_devices(cells, "lr_summing", model, gate=gate):
+                ends = [net for net in (device.nodes[0], device.nodes[2]) if net in nodes]
+                if len(ends) != 1:
+                    raise MeasureError(f"cascode {device.name} of lr_summing has {len(ends)} ends on "
+                                       f"{', '.join(nodes)}, one expected")
+                names[device.name] = nodes[ends[0]]
     if not names:
         raise MeasureError("lr_summing has no device with its gate on vbcp or vbcn")
     return names
@@ -129,7 +137,39 @@ def shares(plot, cascodes):
     referred = {device: (total / gain) ** 2 for device, total in totals.items()}
     modulated = sum(referred[device] for device in sorted(inputs | summing))
     unmodulated = sum(referred[device] for device in sorted(set(referred) - inputs - summing))
-    return freq, modulated, unmodulated, input_density ** 2
+    cascode_shares = {device: referred[device] for device, (block, name) in places.items()
+                      if block == "xsum" and name in cascodes}
+    return freq, modulated, unmodulated, input_density ** 2, cascode_shares
+
+
+def overlap_ratios(run_dir, fchop):
+    """g_ov / g_f of each fold node, from the run's own transient and forced sweeps at its chop period."""
+    text = (run_dir / "run.sp").read_text() + "\n" + (run_dir / "cells.spice").read_text()
+    switches = chop.fold_switches(chop.variant_devices(text))
+    plots = rawfile.read_raw(run_dir / OVERLAP_RAW)
+    if len(plots) != 1:
+        raise MeasureError(f"{OVERLAP_RAW} holds {len(plots)} plots, one expected")
+    plot = plots[0]
+    gates = {gate for pair in switches.values() for gate, _ in pair}
+    missing = sorted(gate for gate in gates if f"v({gate})" not in plot)
+    if "time" not in plot or missing:
+        raise MeasureError(f"{OVERLAP_RAW} holds no time or no waveform of {', '.join(missing)}")
+    times = chop.overlap_times(plot["time"].real, {gate: plot[f"v({gate})"].real for gate in gates}, switches)
+
+    sweeps = chop.fold_sweeps(run_dir)
+    ratios = {}
+    for node in chop.FOLD_NODES:
+        found = chop.fold_node(node, sweeps, times[node], 1 / fchop)
+        if not found.static > 0:
+            raise MeasureError(f"the static conductance of {node} is {found.static:.4g} S, not above zero")
+        ratios[node] = found.overlap / found.static
+    return ratios
+
+
+def overlap_density(freq, cascode_shares, cascodes, ratios, at):
+    """The cascodes' share at frequency at, each scaled in power by the square of its fold node's g_ov / g_f."""
+    return sum(chopnoise.density_at(freq, share, at) * ratios[cascodes[place(device)[1]]] ** 2
+               for device, share in sorted(cascode_shares.items()))
 
 
 def main():
@@ -144,17 +184,22 @@ def main():
             raise MeasureError(f"chop_noise.raw holds {len(plots)} plots, one expected")
         if plots[0].name.lower() != PLOT:
             raise MeasureError(f"chop_noise.raw holds the plot '{plots[0].name}', not the noise densities")
-        freq, modulated, unmodulated, unchopped = shares(plots[0], cascodes)
+        freq, modulated, unmodulated, unchopped, cascode_shares = shares(plots[0], cascodes)
+        ratios = overlap_ratios(run_dir, fchop)
 
+        # the overlap's share acts alike in both phases, so it is added unfolded, and the static-phase .noise
+        # cannot see it
         figures = {}
         for label, frequency in FREQUENCIES:
             folded = chopnoise.folded_density(freq, modulated, fchop, frequency)
             unfolded = chopnoise.density_at(freq, unmodulated, frequency)
-            figures[f"en{label}_nv"] = math.sqrt(folded + unfolded)
+            overlap = overlap_density(freq, cascode_shares, cascodes, ratios, frequency)
+            figures[f"en{label}_nv"] = math.sqrt(folded + unfolded + overlap)
             figures[f"folded{label}_nv"] = math.sqrt(folded)
             figures[f"unfolded{label}_nv"] = math.sqrt(unfolded)
+            figures[f"en{label}_overlap_nv"] = math.sqrt(overlap)
         figures["unchopped10_nv"] = math.sqrt(chopnoise.density_at(freq, unchopped, 10.0))
-    except (MeasureError, rawfile.RawFileError, OSError) as error:
+    except (MeasureError, rawfile.RawFileError, KeyError, OSError) as error:
         sys.exit(str(error))
 
     for name, value in figures.items():

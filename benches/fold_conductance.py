@@ -6,26 +6,22 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from command import ROOT, BenchFailure, bench_body, environment, figure, write_deck  # noqa: E402
-from measure import MeasureError, chop, rawfile, runlog, stress  # noqa: E402
+from measure import MeasureError, chop, rawfile, runlog  # noqa: E402
 
 DECK = "benches/fold_conductance.sp"
 TOP_FILES = ("cells/lr_amp_chop.spice", "cells/lr_core_chop.spice")
 TOP_FILES_STEMS = ("lr_amp_chop", "lr_core_chop")
 # the default chop rate, clk/32 of 8 MHz
 CHOP_PERIOD = 4e-6
-STOP = 600e-9
+STOP = 400e-9
 SWEEP = 10e-3
 FORCED = tuple(chop.FOLD_NODES) + chop.CASCODE_SOURCES + chop.CASCODE_DRAINS
 
 
 def fold_switches(netlist):
     """CH2's gate nets by fold node, from the chopped variant flattened as the deck instantiates it."""
-    match = re.search(r"^xdut\s+(.+?)\s+lr_amp_chop\s*$", (ROOT / DECK).read_text(), re.MULTILINE)
-    if not match:
-        raise BenchFailure(f"{DECK} has no instance xdut of lr_amp_chop")
-    text = "\n".join((ROOT / name).read_text() for name in TOP_FILES) + "\n" + netlist.read_text()
-    devices = stress.flatten(stress.subcircuits(text), "lr_amp_chop", match.group(1).lower().split(), "xdut")
-    return chop.fold_switches(devices)
+    text = "\n".join((ROOT / name).read_text() for name in (DECK,) + TOP_FILES) + "\n" + netlist.read_text()
+    return chop.fold_switches(chop.variant_devices(text))
 
 
 def control(gates):
@@ -39,7 +35,7 @@ def control(gates):
         "let op_error_mv = abs(v(out) - v(src)) * 1e3",
         "print op_error_mv",
         "",
-        f"tran 0.1n {STOP * 1e9:g}n 0 0.5n",
+        f"tran 0.1n {STOP * 1e9:g}n 0 1n",
         "let stop = time[length(time) - 1]",
         f"if stop < {STOP * 0.9999e9:g}n",
         '  echo "Error: the transient stopped at $&stop s"',

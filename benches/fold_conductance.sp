@@ -16,8 +16,8 @@ vdig vdd_dig 0 {vdd_dig}
 emid mid 0 vdd 0 0.5
 xref vdd ibias bench_reference
 
-* chop low, phase a, at the operating point; the transient goes to phase b at 100 ns and back at 400 ns
-vchop chop_src 0 dc 0 pulse(0 {vdd_dig} 100n 1n 1n 300n 10u)
+* chop low, phase a, at the operating point; the transient goes to phase b at 50 ns and back at 250 ns
+vchop chop_src 0 dc 0 pulse(0 {vdd_dig} 50n 1n 1n 200n 10u)
 rchop chop_src chop 1k
 
 vin src 0 {vicm}

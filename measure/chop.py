@@ -1,15 +1,17 @@
 """Chop edges of a transient, averages over whole chop periods and half periods, and the fold nodes' conductance."""
 
 import numbers
+import re
 from typing import NamedTuple
 
 import numpy as np
 
-from . import MeasureError, _real_scalar, _real_vector, _waveform, rawfile
+from . import MeasureError, _real_scalar, _real_vector, _waveform, rawfile, stress
 
-__all__ = ["MeasureError", "PERIOD_TOLERANCE", "FOLD_NODES", "CASCODE_DRAINS", "ChopAverage", "HalfPeriod",
-           "FoldNode", "chop_average", "chop_edges", "chop_record", "half_periods", "slope", "conducting",
-           "longest_overlap", "fold_switches", "overlap_times", "overlap_conductance", "fold_node", "fold_sweeps"]
+__all__ = ["MeasureError", "PERIOD_TOLERANCE", "FOLD_NODES", "CASCODE_SOURCES", "CASCODE_DRAINS", "ChopAverage",
+           "HalfPeriod", "FoldNode", "chop_average", "chop_edges", "chop_record", "half_periods", "slope",
+           "conducting", "longest_overlap", "variant_devices", "fold_switches", "overlap_times",
+           "overlap_conductance", "fold_node", "fold_sweeps"]
 
 # every period of a window must lie this close to the median period of the edges, as a fraction of it
 PERIOD_TOLERANCE = 1e-3
@@ -241,6 +243,14 @@ def longest_overlap(first, second):
         for other_begin, other_end in second:
             longest = max(longest, min(end, other_end) - max(begin, other_begin))
     return longest
+
+
+def variant_devices(text):
+    """Kit devices of the chopped variant under its instance xdut, flattened from a deck and its netlist."""
+    found = re.findall(r"^xdut\s+(.+?)\s+lr_amp_chop\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise MeasureError(f"the deck holds {len(found)} instances xdut of lr_amp_chop, one expected")
+    return stress.flatten(stress.subcircuits(text), "lr_amp_chop", found[0].lower().split(), "xdut")
 
 
 def fold_switches(devices):

@@ -18,7 +18,8 @@ POST = ROOT / "benches" / "chop_noise_post.py"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 CLEAN_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
 FCHOP_LINE = "fchop_hz = 2.500000e+05"
-NAMES = {"en10_nv", "folded10_nv", "unfolded10_nv", "en100k_nv", "folded100k_nv", "unfolded100k_nv", "unchopped10_nv"}
+NAMES = {"en10_nv", "folded10_nv", "unfolded10_nv", "en10_overlap_nv", "en100k_nv", "folded100k_nv", "unfolded100k_nv",
+         "en100k_overlap_nv", "unchopped10_nv"}
 
 # the resistors of chop_noise.cir at 27 C, with ngspice's Boltzmann constant; flicker is kf (idc r)^2 / f
 THERMAL = 4 * 1.38064852e-23 * 300.15
@@ -30,23 +31,87 @@ REST_OHM = 300 + 150 + 2000 + 1000 + 2500 + 100
 PAIR_FLICKER = KF * (0.5e-3 * 2e3) ** 2
 CASCODE_FLICKER = KF * (10e-6 * 1e3) ** 2
 
+# the fold nodes of fold_sweep.cir, static conductance, R_on and the cascode's gm, top and bottom, and the CH2
+# overlaps that chop_overlap.raw is written with
+TOP = (7e-6, 400, 890e-6)
+BOTTOM = (10e-6, 350, 1030e-6)
+TOP_OVERLAP = 12e-9
+BOTTOM_OVERLAP = 10e-9
+# each cascode's resistance and flicker, and whether it sits at the top
+CASCODES = {"xpcl": (1000, CASCODE_FLICKER, True), "xpcr": (250, 0.0, True), "xncl": (250, 0.0, False),
+            "xncr": (250, 0.0, False)}
+
+
+def gate(crossings, start_high):
+    # a gate with 2 ns ramps whose middles fall at the given times, on 0.25 ns steps
+    time = np.arange(0, 400e-9 + 1e-12, 0.25e-9)
+    level = np.full(time.size, 3.3 if start_high else 0.0)
+    high = start_high
+    for crossing in crossings:
+        ramp = np.clip((time - crossing + 1e-9) / 2e-9, 0, 1)
+        high = not high
+        level = np.where(time >= crossing - 1e-9, 3.3 * (ramp if high else 1 - ramp), level)
+    return time, level
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    lines = ["Title: stand-in for the fold chopper's overlap", "Date: none", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(vectors[names[0]])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    data = np.column_stack([vectors[name] for name in names]).astype("<f8").tobytes()
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + data)
+
+
+def overlap_raw(folder):
+    # phase a falls at 60 ns and rises at 274 ns, phase b rises at 72 ns and falls at 262 ns, so the pmos paths
+    # overlap by 12 ns; the complements leave the nmos paths 10 ns
+    time, phase_a = gate([60e-9, 274e-9], True)
+    _, phase_b = gate([72e-9, 262e-9], False)
+    _, phase_an = gate([61e-9, 272e-9], False)
+    _, phase_bn = gate([71e-9, 262e-9], True)
+    write_raw(folder / "chop_overlap.raw", {"time": time, "v(xdut.phase_a)": phase_a, "v(xdut.phase_b)": phase_b,
+                                            "v(xdut.phase_an)": phase_an, "v(xdut.phase_bn)": phase_bn})
+    return (folder / "chop_overlap.raw").read_bytes()
+
+
+def ratio(fchop, node, overlap):
+    static, resistance, transconductance = node
+    return 2 * overlap * fchop / (resistance + 2 / transconductance) / static
+
+
+def overlap_power(fchop, at, cascodes):
+    power = 0.0
+    for ohm, flicker, top in cascodes.values():
+        scale = ratio(fchop, TOP, TOP_OVERLAP) if top else ratio(fchop, BOTTOM, BOTTOM_OVERLAP)
+        power += (THERMAL * ohm + flicker / at) * scale ** 2
+    return power
+
 
 @pytest.fixture(scope="session")
 def chop_run(tmp_path_factory):
     # ngspice exits with 0 after a failed control command, so the raw file is checked by name
     folder = tmp_path_factory.mktemp("chop_noise")
     shutil.copy(CASES / "chop_noise.cir", folder)
+    shutil.copy(CASES / "fold_sweep.cir", folder)
     result = subprocess.run(["ngspice", "-b", "chop_noise.cir"], cwd=folder, capture_output=True, text=True,
                             timeout=120)
     if result.returncode != 0 or not (folder / "chop_noise.raw").is_file():
         pytest.fail(f"chop_noise.cir did not write chop_noise.raw:\n{result.stdout}\n{result.stderr}")
+    sweeps = subprocess.run(["ngspice", "-b", "fold_sweep.cir"], cwd=folder, capture_output=True, text=True,
+                            timeout=120)
+    if sweeps.returncode != 0 or not (folder / "fold_sweep_cnr.raw").is_file():
+        pytest.fail(f"fold_sweep.cir did not write its sweeps:\n{sweeps.stdout}\n{sweeps.stderr}")
     return {"folder": folder, "raw": (folder / "chop_noise.raw").read_bytes(), "log": CLEAN_LOG + result.stdout,
-            "cells": (CASES / "chop_cells.spice").read_text()}
+            "cells": (CASES / "chop_cells.spice").read_text(), "deck": (CASES / "chop_run.sp").read_text(),
+            "overlap": overlap_raw(folder),
+            "sweeps": {path.name: path.read_bytes() for path in folder.glob("fold_sweep_*.raw")}}
 
 
-def run_folder(folder, run, raw=None, log=None, cells=None):
+def run_folder(folder, run, raw=None, log=None, cells=None, deck=None, overlap=None):
     files = {"chop_noise.raw": run["raw"] if raw is None else raw, "run.log": run["log"] if log is None else log,
-             "cells.spice": run["cells"] if cells is None else cells}
+             "cells.spice": run["cells"] if cells is None else cells, "run.sp": run["deck"] if deck is None else deck,
+             "chop_overlap.raw": run["overlap"] if overlap is None else overlap, **run["sweeps"]}
     for name, content in files.items():
         if isinstance(content, bytes):
             (folder / name).write_bytes(content)
@@ -105,13 +170,14 @@ def folded(fchop, at, white, flicker):
     return white + np.sum(4 / (np.pi * k) ** 2 * flicker * (1 / np.abs(k * fchop - at) + 1 / (k * fchop + at)))
 
 
-def expected(fchop, modulated_ohm, unmodulated_ohm, modulated_flicker, unmodulated_flicker):
+def expected(fchop, modulated_ohm, unmodulated_ohm, modulated_flicker, unmodulated_flicker, cascodes=CASCODES):
     figures = {}
     for label, at in (("10", 10.0), ("100k", 100e3)):
         chopped = folded(fchop, at, THERMAL * modulated_ohm, modulated_flicker)
         static = THERMAL * unmodulated_ohm + unmodulated_flicker / at
-        figures.update({f"en{label}_nv": np.sqrt(chopped + static), f"folded{label}_nv": np.sqrt(chopped),
-                        f"unfolded{label}_nv": np.sqrt(static)})
+        overlap = overlap_power(fchop, at, cascodes)
+        figures.update({f"en{label}_nv": np.sqrt(chopped + static + overlap), f"folded{label}_nv": np.sqrt(chopped),
+                        f"unfolded{label}_nv": np.sqrt(static), f"en{label}_overlap_nv": np.sqrt(overlap)})
     unchopped = THERMAL * (modulated_ohm + unmodulated_ohm) + (modulated_flicker + unmodulated_flicker) / 10
     figures["unchopped10_nv"] = np.sqrt(unchopped)
     return {name: value * 1e9 for name, value in figures.items()}
@@ -152,7 +218,7 @@ def test_cascodes_by_gate(chop_run, tmp_path):
     cells = chop_run["cells"].replace("xpcl fl_top vbcp", "xpcl fl_top vbp")
     figures = figures_of(run_folder(tmp_path, chop_run, cells=cells))
     hand = expected(250e3, PAIRS_OHM + SUMMING_OHM + 1000, CASCODE_OHM - 1000 + REST_OHM,
-                    PAIR_FLICKER + CASCODE_FLICKER, 0.0)
+                    PAIR_FLICKER + CASCODE_FLICKER, 0.0, {name: CASCODES[name] for name in ("xpcr", "xncl", "xncr")})
     assert figures == pytest.approx(hand, rel=1e-3)
     assert figures["unfolded10_nv"] < expected(250e3, *AS_DRAWN)["unfolded10_nv"] / 1.5
 
@@ -188,7 +254,8 @@ def test_missing_folder(tmp_path):
     assert_fails(tmp_path)
 
 
-@pytest.mark.parametrize("name", ["chop_noise.raw", "run.log", "cells.spice"])
+@pytest.mark.parametrize("name", ["chop_noise.raw", "run.log", "cells.spice", "run.sp", "chop_overlap.raw",
+                                  "fold_sweep_dpr.raw", "fold_sweep_cnl.raw"])
 def test_missing_file(chop_run, tmp_path, name):
     (run_folder(tmp_path, chop_run) / name).unlink()
     assert_fails(tmp_path)
@@ -259,3 +326,57 @@ def test_gain_from_the_run(chop_run):
     gain = plot["onoise_spectrum"] / plot["inoise_spectrum"]
     assert gain[0] == pytest.approx(4, rel=1e-6)
     assert gain[-1] == pytest.approx(4 / np.hypot(1, 100), rel=1e-3)
+
+
+def test_overlap_share_by_hand(chop_run, tmp_path):
+    # at the top 2 x 12 ns x 250 kHz / (400 Ohm + 2 / 890 uS) over 7 uS is 0.3238, at the bottom
+    # 2 x 10 ns x 250 kHz / (350 Ohm + 2 / 1030 uS) over 10 uS is 0.2189
+    figures = figures_of(run_folder(tmp_path, chop_run))
+    top = (THERMAL * 1250 + CASCODE_FLICKER / 10) * 0.3238 ** 2
+    bottom = THERMAL * 500 * 0.2189 ** 2
+    assert figures["en10_overlap_nv"] == pytest.approx(np.sqrt(top + bottom) * 1e9, rel=1e-3)
+    total = figures["unfolded10_nv"] ** 2 + figures["folded10_nv"] ** 2 + figures["en10_overlap_nv"] ** 2
+    assert figures["en10_nv"] == pytest.approx(np.sqrt(total), rel=1e-3)
+
+
+def test_longer_overlap_raises_the_share(chop_run, tmp_path):
+    # phase b rising 12 ns later doubles the top overlap
+    folder = run_folder(tmp_path, chop_run)
+    time, phase_a = gate([60e-9, 274e-9], True)
+    _, phase_b = gate([84e-9, 262e-9], False)
+    _, phase_an = gate([61e-9, 272e-9], False)
+    _, phase_bn = gate([71e-9, 262e-9], True)
+    write_raw(folder / "chop_overlap.raw", {"time": time, "v(xdut.phase_a)": phase_a, "v(xdut.phase_b)": phase_b,
+                                            "v(xdut.phase_an)": phase_an, "v(xdut.phase_bn)": phase_bn})
+    top = figures_of(folder)["en100k_overlap_nv"] ** 2 - THERMAL * 500 * 0.2189 ** 2 * 1e18
+    assert top == pytest.approx((THERMAL * 1250 + CASCODE_FLICKER / 100e3) * (2 * 0.3238) ** 2 * 1e18, rel=1e-3)
+
+
+def overlap_cases(run):
+    return {
+        "gate_missing": header_edit(run["overlap"], (b"v(xdut.phase_bn)", b"v(xdut.phase_xx)")),
+        "phase_b_at_start": header_edit(run["overlap"], (b"v(xdut.phase_a)\t", b"v(xdut.phase_q)\t"),
+                                        (b"v(xdut.phase_b)\t", b"v(xdut.phase_a)\t"),
+                                        (b"v(xdut.phase_q)\t", b"v(xdut.phase_b)\t")),
+        "garbled": run["overlap"][:len(run["overlap"]) // 2],
+        "two_plots": run["overlap"] + run["overlap"],
+    }
+
+
+@pytest.mark.parametrize("case", ["gate_missing", "phase_b_at_start", "garbled", "two_plots"])
+def test_overlap_rejected(chop_run, tmp_path, case):
+    assert_fails(run_folder(tmp_path, chop_run, overlap=overlap_cases(chop_run)[case]))
+
+
+@pytest.mark.parametrize("old, new", [("xdut vdd 0", "xamp vdd 0"), ("xpd dnr phase_a cpl", "xpd dnr phase_a cnl"),
+                                      (".ends lr_chop_fold", ".ends lr_chop_fold\n.subckt lr_chop_fold a\n.ends")],
+                         ids=["no_instance", "switch_missing", "cell_twice"])
+def test_deck_rejected(chop_run, tmp_path, old, new):
+    assert old in chop_run["deck"]
+    assert_fails(run_folder(tmp_path, chop_run, deck=chop_run["deck"].replace(old, new)))
+
+
+def test_cascode_off_the_fold_fails(chop_run, tmp_path):
+    cells = chop_run["cells"].replace("xpcr gp vbcp cpr vdd", "xpcr gp vbcp gn vdd")
+    assert cells != chop_run["cells"]
+    assert_fails(run_folder(tmp_path, chop_run, cells=cells))
