@@ -18,8 +18,9 @@ SETTLE_CURRENT = 1e-12
 PERIODS = 2
 SOURCE_OHM = 1e3
 FOLD_NODES = ("v(xdut.xcore.dnl)", "v(xdut.xcore.dnr)", "v(xdut.xcore.dpl)", "v(xdut.xcore.dpr)")
-# each half period is static from STATIC_GUARD after its starting edge, where the follower error has settled to
-# within STATIC_SPREAD peak to peak: it settles within 300 ns at every corner and common mode
+# each half period is static from STATIC_GUARD after its starting edge, where the follower error must have settled
+# to within STATIC_SPREAD peak to peak (it took under 300 ns at every corner and common mode in the first cut);
+# the departure after an edge is taken against the static level of the half period that the edge starts
 STATIC_GUARD = 500e-9
 STATIC_SPREAD = 1e-6
 # a fold node's rest voltage is read this long before a chop edge, and its excursion for this long after

@@ -1,5 +1,10 @@
+import contextlib
+import io
+import os
+import runpy
 import sys
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 import pytest
@@ -113,9 +118,10 @@ RISING = 2.43e-6 + 4e-6 * np.arange(4)
 FALLING = RISING[:3] + 2e-6
 
 
-def chopped_error(spike=4.5e-3, tail=25e-9):
+def chopped_error(spike=4.5e-3, tail=25e-9, time=None):
     edges = np.sort(np.concatenate([RISING, FALLING]))
-    time = np.unique(np.concatenate([np.arange(0, 15e-6, 5e-9), edges + 15e-9]))
+    if time is None:
+        time = np.unique(np.concatenate([np.arange(0, 15e-6, 5e-9), edges + 15e-9]))
     error = np.full(time.size, PHASE_A)
     for edge in edges:
         after = time >= edge + 15e-9
@@ -150,3 +156,71 @@ def test_slow_follower_fails():
     time, error = chopped_error(tail=150e-9)
     with pytest.raises(MeasureError, match="not settled"):
         static_halves(time, error, RISING, FALLING, RISING[0], RISING[2])
+
+
+# a whole chop_follow run: chop from 2.43 us every 2 us, the follower error of chopped_error around 1.65 V, a
+# constant 2 nA through the 1 kOhm source and fold nodes at rest
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    lines = ["Title: stand-in for chop_follow", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(vectors[names[0]])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    data = np.column_stack([vectors[name] for name in names]).astype("<f8").tobytes()
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + data)
+
+
+def follow_run(folder):
+    time, _ = chopped_error()
+    edges = np.sort(np.concatenate([RISING, FALLING]))
+    time = np.unique(np.concatenate([time, edges - 0.5e-9, edges + 0.5e-9]))
+    _, error = chopped_error(time=time)
+    chop = np.zeros(time.size)
+    for edge in edges:
+        ramp = np.clip((time - edge + 0.5e-9) / 1e-9, 0, 1)
+        chop = np.where(time >= edge - 0.5e-9, 1.2 * (ramp if edge in RISING else 1 - ramp), chop)
+    source = np.full(time.size, 1.65)
+    vectors = {"time": time, "v(out)": source + error, "v(src)": source, "v(inp)": source - 2e-6, "v(chop)": chop}
+    for node, rest in (("dnl", 3.05), ("dnr", 3.05), ("dpl", 0.3), ("dpr", 0.3)):
+        vectors[f"v(xdut.xcore.{node})"] = np.full(time.size, rest)
+    write_raw(folder / "chop_follow.raw", vectors)
+    (folder / "run.log").write_text("Note: Starting dynamic gmin stepping\nNo. of Data Rows : 1\n")
+    return folder
+
+
+def run_follow_post(folder):
+    stdout = io.StringIO()
+    path = list(sys.path)
+    try:
+        with mock.patch.dict(os.environ, {"SIGNOFF_DIR": str(folder)}), contextlib.redirect_stdout(stdout), \
+                contextlib.redirect_stderr(io.StringIO()):
+            runpy.run_path(str(Path(__file__).resolve().parent.parent / "benches" / "chop_follow_post.py"),
+                           run_name="__main__")
+        code = 0
+    except SystemExit as stop:
+        code = stop.code
+    finally:
+        sys.path[:] = path
+    return code, dict(line.split(" = ") for line in stdout.getvalue().splitlines() if " = " in line)
+
+
+def test_follow_post_prints_the_static_parts(tmp_path):
+    code, figures = run_follow_post(follow_run(tmp_path))
+    assert not code, code
+    assert float(figures["static_offset_uv"]) == pytest.approx((PHASE_A + PHASE_B) / 2 * 1e6, abs=1e-4)
+    assert float(figures["departure_mv"]) == pytest.approx(4.5, rel=1e-4)
+    assert float(figures["bias_na"]) == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "no_chop"])
+def test_follow_post_rejects(tmp_path, case):
+    folder = follow_run(tmp_path)
+    raw = folder / "chop_follow.raw"
+    if case == "missing":
+        raw.unlink()
+    elif case == "garbled":
+        raw.write_bytes(raw.read_bytes()[:-100])
+    else:
+        raw.write_bytes(raw.read_bytes().replace(b"v(chop)", b"v(chip)"))
+    code, figures = run_follow_post(folder)
+    assert code and "static_offset_uv" not in figures
