@@ -18,8 +18,8 @@ vdig vdd_dig 0 {vdd_dig}
 emid mid 0 vdd 0 0.5
 xref vdd ibias bench_reference
 
-* chop low, phase a, for the operating point and the noise; the transient of the fold chopper's overlap goes to
-* phase b at 50 ns and back at 250 ns
+* chop low, phase a, for the operating point and the noise
+* the transient of the fold chopper's overlap goes to phase b at 50 ns and back at 250 ns
 vchop chop_src 0 dc 0 pulse(0 {vdd_dig} 50n 1n 1n 200n 10u)
 rchop chop_src chop 1k
 
@@ -70,8 +70,8 @@ noise v(out) vin dec 20 1 100meg 1
 setplot noise1
 write chop_noise.raw all
 
-* the fold chopper's overlap, from one chop period of the whole follower; the drive's nets are not known
-* here, so every node is written
+* the fold chopper's overlap from one chop period of the whole follower
+* every node is written, since the deck cannot know which nets drive the fold chopper's gates
 tran 0.1n 400n 0 2n
 write chop_overlap.raw all
 let stop = time[length(time) - 1]

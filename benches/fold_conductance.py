@@ -25,9 +25,9 @@ def fold_switches(netlist):
 
 
 def control(gates):
-    # the overlap comes from a transient of the whole follower, so the drive sees the choppers and their nets
-    # as load: a switch conducts while its gate is past the middle of its swing, and the overlap of a fold node
-    # is the longest time in which its phase-a and phase-b switches both conduct, at either edge
+    # the overlap comes from a transient of the whole follower, with the choppers and their nets as the drive's load
+    # a switch counts as on while its gate is past the middle of its own swing, and a fold node's overlap is the
+    # longest time in which its phase-a and phase-b switches are both on, at either edge
     currents = " ".join(f"i(vforce_{net})" for net in FORCED)
     return "\n".join([
         ".control",

@@ -16,7 +16,8 @@ vdig vdd_dig 0 {vdd_dig}
 emid mid 0 vdd 0 0.5
 xref vdd ibias bench_reference
 
-* chop low, phase a, at the operating point; the transient goes to phase b at 50 ns and back at 250 ns
+* chop low, phase a, at the operating point
+* the transient goes to phase b at 50 ns and back at 250 ns
 vchop chop_src 0 dc 0 pulse(0 {vdd_dig} 50n 1n 1n 200n 10u)
 rchop chop_src chop 1k
 
@@ -55,7 +56,7 @@ rforce_fl_bot force_fl_bot xdut.xcore.fl_bot 1e15 noisy=0
 vforce_gn force_gn 0 0
 rforce_gn force_gn xdut.xcore.gn 1e15 noisy=0
 
-* benches/fold_conductance.py replaces this section with one that saves the fold chopper's gates
+* benches/fold_conductance.py replaces this section with one that writes the fold chopper's gates
 .control
 op
 .endc

@@ -189,7 +189,11 @@ CASCODE_DRAINS = ("fl_top", "gp", "fl_bot", "gn")
 
 
 class FoldNode(NamedTuple):
-    """Conductances of a fold node without its cascode in S, the CH2 switch in Ohm and the overlap in s."""
+    """One fold node in phase a, without its cascode.
+
+    static and overlap are conductances and transconductance is the cascode's, all in S, resistance is the CH2
+    switch's in Ohm and overlap_time is in s.
+    """
 
     static: float
     resistance: float
