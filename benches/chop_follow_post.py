@@ -16,7 +16,6 @@ SETTLE_SPAN = 1e-6
 SETTLE_ERROR = 10e-9
 SETTLE_CURRENT = 1e-12
 PERIODS = 2
-SOURCE_OHM = 1e3
 FOLD_NODES = ("v(xdut.xcore.dnl)", "v(xdut.xcore.dnr)", "v(xdut.xcore.dpl)", "v(xdut.xcore.dpr)")
 # each half period is static from STATIC_GUARD after its starting edge, where the follower error must have settled
 # to within STATIC_SPREAD peak to peak (it took under 300 ns at every corner and common mode in the first cut);
@@ -81,15 +80,15 @@ def main():
 
     # settled follower before the window
     error = plot["v(out)"].real - plot["v(src)"].real
-    current = (plot["v(src)"].real - plot["v(inp)"].real) / SOURCE_OHM
+    # ngspice gives a source's current into its positive node, so the current into inp is its negative
+    current = -plot["i(vin)"].real
     start_error_mv = settled_error(time, error, current, rising[FIRST_EDGE]) * 1e3
     runlog.require_follower_operating_point(run_dir / "run.log", start_error_mv)
     chop_signal = plot["v(chop)"].real
     falling = chop.chop_edges(time, chop_signal, (np.max(chop_signal) + np.min(chop_signal)) / 2, rising=False)
     out = chop.chop_average(time, plot["v(out)"].real, rising, PERIODS, start=FIRST_EDGE)
     source = chop.chop_average(time, plot["v(src)"].real, rising, PERIODS, start=FIRST_EDGE)
-    bias = chop.chop_average(time, (plot["v(src)"].real - plot["v(inp)"].real) / SOURCE_OHM, rising, PERIODS,
-                             start=FIRST_EDGE)
+    bias = chop.chop_average(time, current, rising, PERIODS, start=FIRST_EDGE)
 
     # every edge inside the window, both directions
     edges = [edge for edge in np.concatenate([rising, falling]) if out.begin <= edge < out.end]

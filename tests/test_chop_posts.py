@@ -180,7 +180,8 @@ def follow_run(folder):
         ramp = np.clip((time - edge + 0.5e-9) / 1e-9, 0, 1)
         chop = np.where(time >= edge - 0.5e-9, 1.2 * (ramp if edge in RISING else 1 - ramp), chop)
     source = np.full(time.size, 1.65)
-    vectors = {"time": time, "v(out)": source + error, "v(src)": source, "v(inp)": source - 2e-6, "v(chop)": chop}
+    vectors = {"time": time, "v(out)": source + error, "v(src)": source, "v(inp)": source - 2e-6, "v(chop)": chop,
+               "i(vin)": np.full(time.size, -2e-9)}
     for node, rest in (("dnl", 3.05), ("dnr", 3.05), ("dpl", 0.3), ("dpr", 0.3)):
         vectors[f"v(xdut.xcore.{node})"] = np.full(time.size, rest)
     write_raw(folder / "chop_follow.raw", vectors)

@@ -18,3 +18,7 @@ The script `kit_rules_cases.py` draws the GDS cases of the kit-rule measurement 
 The deck `chop_noise.cir` stands in for the chopped noise bench. Its resistors sit in subcircuits named and placed like the devices of lr_amp_chop, a gain of 4 with a pole at 1 MHz follows them, and the currents through xn1 and xpcl add flicker noise of kf (i r)² / f, so every figure of `benches/chop_noise_post.py` can be worked by hand. `tests/test_chop_noise.py` runs it once for each test session and reads chop_noise.raw and the line fchop_hz = 2.5e5 that it prints.
 
 The netlist `chop_cells.spice` stands in for the cells.spice of a chopped noise run. Its lr_summing has the cascodes xpcl, xpcr, xncl and xncr with their gates on vbcp and vbcn.
+
+The netlist `fold_sweep.cir` stands in for the forced sweeps of the fold-conductance measurement. Sources named vforce_NET hold the fold nodes, the cascode sources and the cascode drains. The fold nodes carry loads of 7 uS (top) and 10 uS (bottom), the conducting fold-chopper switches are 400 Ohm and 350 Ohm and the others 1 GOhm, the cascodes are 890 uS and 1030 uS seen from their sources, and a 2 uS tail couples the top pair, so every conductance that `tests/test_fold_conductance.py` reads is known.
+
+The deck `chop_run.sp` stands in for the run.sp of a chopped noise run, with lr_chop_fold as the cells draw it, for the tests that find the fold chopper's switches and gate nets by port names.
