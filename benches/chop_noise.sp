@@ -23,8 +23,10 @@ xref vdd ibias bench_reference
 vchop chop_src 0 dc 0 pulse(0 {vdd_dig} 50n 1n 1n 200n 10u)
 rchop chop_src chop 1k
 
+* the noise is referred to inp itself: through 1 kOhm the input capacitor would low-pass the input at 4 MHz and
+* inflate the input-referred density at the chop harmonics that the estimate folds down
 vin src 0 {vdd/2} ac 1
-rsrc src inp 1k noisy=0
+rsrc src inp 1 noisy=0
 
 xdut vdd 0 inp out out ibias vdd_dig chop lr_amp_chop
 

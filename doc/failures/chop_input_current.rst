@@ -20,3 +20,8 @@ Fix
   to 4.5 nA through a 100 Ohm source. At 40 pF it read 1.2 nA and 3.5 nA at tt and 3.9 nA at ff_hot at
   mid-supply and vdd - 0.2 V, and the follower error near vdd fell from -41.8 uV to 10.4 uV at tt. The
   capacitor is 40 pF, four squares of 81.6 um, and the datasheet states it as the variant's input capacitance.
+
+  The capacitor also low-passes the 1 kOhm source of the noise bench at 4 MHz, and the chopped estimate, which
+  folds the input-referred density down from the chop harmonics up to 100 MHz, rose from 11.2 nV/rtHz to
+  18.4 nV/rtHz of folded noise at 10 Hz at ss_hot. chop_noise now drives inp through 1 Ohm, so its density is
+  referred to the amplifier's own input, and the folded share read 11.2 nV/rtHz again.
