@@ -1,5 +1,5 @@
 * lr_chop_drive: chopper phase drive, level shift from vdd_dig and non-overlap at vdd
-.subckt lr_chop_drive vdd vss vdd_dig chop phase_a phase_b phase_an phase_bn
+.subckt lr_chop_drive vdd vss vdd_dig chop phase_a phase_b phase_an phase_bn fold_a fold_b fold_an fold_bn
 
 * input buffer at vdd_dig in the kit's 1.2 V devices, as in the standard cells: thick-oxide inverters barely
 * conduct at 1.08 V, and with them source stepping could not find the amplifier's operating point
@@ -8,13 +8,19 @@ xip1 chop_inv chop vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1
 xin2 chop_buf chop_inv vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xip2 chop_buf chop_inv vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1
 
-* level shifter: at 1.08 V and the slow corners each pull-down carries about 3.5 times the current of
-* the long pmos it fights, and it still switches at 0.9 V at ss_cold, while the slow pmos edge ends more
-* than 10 ns before the delayed phase arrives at ss_hot
-xlna shift_a chop_buf vss vss sg13_hv_nmos w=4u l=0.45u ng=2
-xlnb shift_b chop_inv vss vss sg13_hv_nmos w=4u l=0.45u ng=2
-xlpa shift_a shift_b vdd vdd sg13_hv_pmos w=1u l=2u ng=1
-xlpb shift_b shift_a vdd vdd sg13_hv_pmos w=1u l=2u ng=1
+* level shifter: pull-downs at the rated 0.6 um, since their drains see the whole supply, each carrying
+* 3.4 times the current of the pmos it fights at ss_cold and 1.08 V; the pmos are short and narrow rather
+* than long, because their gate area couples the falling output into the other one
+xlna shift_a pull_a vss vss sg13_hv_nmos w=8u l=0.6u ng=2
+xlnb shift_b pull_b vss vss sg13_hv_nmos w=8u l=0.6u ng=2
+xlpa shift_a shift_b vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1
+xlpb shift_b shift_a vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1
+
+* pull-down gates through about 40 kOhm, so a releasing pull-down still conducts while the other output
+* falls: with the buffer's 30 ps edges the falling output coupled through the load pmos's gate into the
+* released one and took it 0.35 V below vss at ff_hot
+xrpa chop_buf pull_a vss rppd w=0.5u l=76u
+xrpb chop_inv pull_b vss rppd w=0.5u l=76u
 
 * stop signals, high outside their own phase: from here on every gate swings to vdd, so nmos lengths are
 * 0.6 um and pmos lengths 0.5 um, the shortest at which the kit rates 3.3 V of gate voltage, and small devices
@@ -23,6 +29,29 @@ xsna stop_a shift_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xspa stop_a shift_a vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 xsnb stop_b shift_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xspb stop_b shift_b vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+
+* fold chopper gates from the stop signals: at either edge the stop signal that rises is the fast one,
+* and it turns the next fold path on (fold_a falls, fold_an rises) before the other, which follows the
+* level shifter's pmos, turns the last path off, so both edges make before they break alike
+xcna fold_drive_a stop_a vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xcpa fold_drive_a stop_a vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xcnb fold_drive_b stop_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xcpb fold_drive_b stop_b vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xcnia fold_inv_a stop_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xcpia fold_inv_a stop_a vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+xcnib fold_inv_b stop_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xcpib fold_inv_b stop_b vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+xcnan fold_drive_an fold_inv_a vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xcpan fold_drive_an fold_inv_a vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xcnbn fold_drive_bn fold_inv_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xcpbn fold_drive_bn fold_inv_b vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+
+* about 20 kOhm into the pmos gates and 36 kOhm into the smaller nmos gates, edges of 3 ns to 5.5 ns, so
+* the current through the switches' overlap capacitance kicks a fold node by a few millivolts
+xrfa fold_drive_a fold_a vss rppd w=0.5u l=38u
+xrfb fold_drive_b fold_b vss rppd w=0.5u l=38u
+xrfan fold_drive_an fold_an vss rppd w=0.5u l=70u
+xrfbn fold_drive_bn fold_bn vss rppd w=0.5u l=70u
 
 * non-overlap gates: the delayed other phase arrives last, so its pmos sits next to the output, where
 * the stack's middle node is already charged, and the stacked pmos are four times the nmos
@@ -35,20 +64,22 @@ xgnb2 gate_b late_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xgpb1 gate_b_top stop_b vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
 xgpb2 gate_b late_a gate_b_top vdd sg13_hv_pmos w=4u l=0.5u ng=2
 
-* dead-time delays: about 50 kOhm of rppd into 255 fF of cmim, an rc of 12.7 ns that varies by about 20 %
-* over the res and cap corners and holds the dead time between 8.8 ns and 15.5 ns at every corner
+* dead-time delays: about 32 kOhm of rppd into 255 fF of cmim, an rc of 8.2 ns that varies by about 20 %
+* over the res and cap corners and holds the dead time between 6.1 ns and 10.7 ns at every corner; the
+* late inverters are wide because the non-overlap stacks couple a falling gate_a or gate_b into a late
+* signal held low, which a 1 um nmos let go 0.2 V below vss
 xdna1 delay_a phase_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xdpa1 delay_a phase_a vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
-xra delay_a ramp_a vss rppd w=0.5u l=96u
+xra delay_a ramp_a vss rppd w=0.5u l=62u
 xca ramp_a vss cap_cmim w=13u l=13u
-xdna2 late_a ramp_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-xdpa2 late_a ramp_a vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+xdna2 late_a ramp_a vss vss sg13_hv_nmos w=3u l=0.6u ng=1
+xdpa2 late_a ramp_a vdd vdd sg13_hv_pmos w=6u l=0.5u ng=2
 xdnb1 delay_b phase_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xdpb1 delay_b phase_b vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
-xrb delay_b ramp_b vss rppd w=0.5u l=96u
+xrb delay_b ramp_b vss rppd w=0.5u l=62u
 xcb ramp_b vss cap_cmim w=13u l=13u
-xdnb2 late_b ramp_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-xdpb2 late_b ramp_b vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+xdnb2 late_b ramp_b vss vss sg13_hv_nmos w=3u l=0.6u ng=1
+xdpb2 late_b ramp_b vdd vdd sg13_hv_pmos w=6u l=0.5u ng=2
 
 * pre-drivers: each phase goes through an always-on transmission gate where its complement goes through
 * an inverter of the same size, so the complement's edges stay within about 0.1 ns of the phase's
@@ -65,8 +96,7 @@ xtpb gate_b_n vss drive_b vdd sg13_hv_pmos w=4u l=0.5u ng=2
 xinb drive_bn gate_b_n vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 xipb drive_bn gate_b_n vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
 
-* output drivers: edges of about 1 ns into the choppers, since the 0.5 ns edges of drivers four times wider
-* kicked the fold nodes by 77 mV at tt through the switches' overlap capacitance
+* output drivers: edges of about 1 ns into the input chopper
 xfna phase_a drive_a vss vss sg13_hv_nmos w=2u l=0.6u ng=2
 xfpa phase_a drive_a vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
 xfnan phase_an drive_an vss vss sg13_hv_nmos w=2u l=0.6u ng=2
@@ -85,4 +115,8 @@ xw5 phase_a vss cparasitic c=20f
 xw6 phase_b vss cparasitic c=20f
 xw7 phase_an vss cparasitic c=20f
 xw8 phase_bn vss cparasitic c=20f
+xw9 fold_a vss cparasitic c=20f
+xw10 fold_b vss cparasitic c=20f
+xw11 fold_an vss cparasitic c=20f
+xw12 fold_bn vss cparasitic c=20f
 .ends lr_chop_drive

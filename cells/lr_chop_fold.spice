@@ -1,5 +1,5 @@
 * lr_chop_fold: fold chopper CH2, make-before-break between the fold nodes and the cascode sources
-.subckt lr_chop_fold vdd vss dnl dnr dpl dpr cpl cpr cnl cnr phase_a phase_b phase_an phase_bn
+.subckt lr_chop_fold vdd vss dnl dnr dpl dpr cpl cpr cnl cnr fold_a fold_b fold_an fold_bn
 
 * each path is on except in the other phase, so both paths conduct through the dead time and a fold node
 * never floats: a phase-a switch has its gate on phase b (pmos) or its complement (nmos)
@@ -10,16 +10,16 @@
 * resistance is then 330 Ohm to 650 Ohm over the corners, which the static-phase loop rows cover
 
 * top, pmos near vdd - 0.25 V
-xpa dnl phase_b cpl vdd sg13_hv_pmos w=16u l=0.5u ng=2
-xpb dnr phase_b cpr vdd sg13_hv_pmos w=16u l=0.5u ng=2
-xpc dnl phase_a cpr vdd sg13_hv_pmos w=16u l=0.5u ng=2
-xpd dnr phase_a cpl vdd sg13_hv_pmos w=16u l=0.5u ng=2
+xpa dnl fold_b cpl vdd sg13_hv_pmos w=16u l=0.5u ng=2
+xpb dnr fold_b cpr vdd sg13_hv_pmos w=16u l=0.5u ng=2
+xpc dnl fold_a cpr vdd sg13_hv_pmos w=16u l=0.5u ng=2
+xpd dnr fold_a cpl vdd sg13_hv_pmos w=16u l=0.5u ng=2
 
 * bottom, nmos near 0.3 V
-xna dpl phase_bn cnl vss sg13_hv_nmos w=6u l=0.6u ng=2
-xnb dpr phase_bn cnr vss sg13_hv_nmos w=6u l=0.6u ng=2
-xnc dpl phase_an cnr vss sg13_hv_nmos w=6u l=0.6u ng=2
-xnd dpr phase_an cnl vss sg13_hv_nmos w=6u l=0.6u ng=2
+xna dpl fold_bn cnl vss sg13_hv_nmos w=6u l=0.6u ng=2
+xnb dpr fold_bn cnr vss sg13_hv_nmos w=6u l=0.6u ng=2
+xnc dpl fold_an cnr vss sg13_hv_nmos w=6u l=0.6u ng=2
+xnd dpr fold_an cnl vss sg13_hv_nmos w=6u l=0.6u ng=2
 
 * wire loads
 xw1 cpl vss cparasitic c=20f
