@@ -55,7 +55,8 @@ cload out mid 50p
 + v(xdut.xdrive.delay_a)=0 v(xdut.xdrive.ramp_a)=0 v(xdut.xdrive.late_a)={vdd}
 + v(xdut.xdrive.delay_b)={vdd} v(xdut.xdrive.ramp_b)={vdd} v(xdut.xdrive.late_b)=0
 + v(xdut.xdrive.pull_a)=0 v(xdut.xdrive.pull_b)={vdd_dig}
-+ v(xdut.xdrive.fold_drive_a)={vdd} v(xdut.xdrive.fold_drive_b)=0 v(xdut.xdrive.fold_inv_a)={vdd} v(xdut.xdrive.fold_inv_b)=0
++ v(xdut.xdrive.fold_hold_a)=0 v(xdut.xdrive.fold_hold_b)={vdd} v(xdut.xdrive.fold_state_a)={vdd} v(xdut.xdrive.fold_state_b)=0
++ v(xdut.xdrive.fold_inv_a)=0 v(xdut.xdrive.fold_inv_b)={vdd} v(xdut.xdrive.fold_drive_a)={vdd} v(xdut.xdrive.fold_drive_b)=0
 + v(xdut.xdrive.fold_drive_an)=0 v(xdut.xdrive.fold_drive_bn)={vdd}
 + v(xdut.fold_a)={vdd} v(xdut.fold_b)=0 v(xdut.fold_an)=0 v(xdut.fold_bn)={vdd}
 + v(inp)={vicm} v(out)={vicm} v(xdut.xcore.pair_inp)={vicm} v(xdut.xcore.pair_inn)={vicm}

@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
 vchop chop_src 0 {phase * vdd_dig}
 rchop chop_src chop 1k
-xdrive vdd 0 vdd_dig chop phase_a phase_b phase_an phase_bn lr_chop_drive
+xdrive vdd 0 vdd_dig chop phase_a phase_b phase_an phase_bn fold_a fold_b fold_an fold_bn lr_chop_drive
 
 * ch1: 10 uA through the conducting gate of each input, the pair side otherwise open
 vinp inp 0 {vicm}
@@ -30,7 +30,7 @@ icpl cpl 0 30u
 icpr cpr 0 30u
 icnl 0 cnl 30u
 icnr 0 cnr 30u
-xch2 vdd 0 dnl dnr dpl dpr cpl cpr cnl cnr phase_a phase_b phase_an phase_bn lr_chop_fold
+xch2 vdd 0 dnl dnr dpl dpr cpl cpr cnl cnr fold_a fold_b fold_an fold_bn lr_chop_fold
 
 .control
 op

@@ -30,21 +30,40 @@ xspa stop_a shift_a vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 xsnb stop_b shift_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xspb stop_b shift_b vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 
-* fold chopper gates from the stop signals: at either edge the stop signal that rises is the fast one,
-* and it turns the next fold path on (fold_a falls, fold_an rises) before the other, which follows the
-* level shifter's pmos, turns the last path off, so both edges make before they break alike
-xcna fold_drive_a stop_a vss vss sg13_hv_nmos w=2u l=0.6u ng=1
-xcpa fold_drive_a stop_a vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
-xcnb fold_drive_b stop_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1
-xcpb fold_drive_b stop_b vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
-xcnia fold_inv_a stop_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-xcpia fold_inv_a stop_a vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
-xcnib fold_inv_b stop_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-xcpib fold_inv_b stop_b vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
-xcnan fold_drive_an fold_inv_a vss vss sg13_hv_nmos w=2u l=0.6u ng=1
-xcpan fold_drive_an fold_inv_a vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
-xcnbn fold_drive_bn fold_inv_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1
-xcpbn fold_drive_bn fold_inv_b vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+* fold chopper state: fold_state_b rises with gate_b as the input chopper makes into phase b and falls
+* with late_b, which ends phase b's own dead time, so the fold chopper swaps as the input chopper makes and
+* its overlap covers that edge; fold_state_a mirrors it, and each leads the other at its own edge by a gate
+xhna1 fold_hold_a gate_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xhna2 fold_hold_a late_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xhpa1 fold_hold_a_top gate_a vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xhpa2 fold_hold_a late_a fold_hold_a_top vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xhnb1 fold_hold_b gate_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xhnb2 fold_hold_b late_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xhpb1 fold_hold_b_top gate_b vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xhpb2 fold_hold_b late_b fold_hold_b_top vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xona1 fold_state_a gate_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xona2 fold_state_a fold_hold_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xopa1 fold_state_a_top gate_b vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xopa2 fold_state_a fold_hold_a fold_state_a_top vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xonb1 fold_state_b gate_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xonb2 fold_state_b fold_hold_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xopb1 fold_state_b_top gate_a vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xopb2 fold_state_b fold_hold_b fold_state_b_top vdd sg13_hv_pmos w=4u l=0.5u ng=1
+
+* fold chopper gates: the state that falls first turns the next path on in one stage (fold_an, fold_bn)
+* or two (fold_a, fold_b), and the other turns the last path off a gate delay later
+xcnia fold_inv_a fold_state_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xcpia fold_inv_a fold_state_a vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+xcnib fold_inv_b fold_state_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xcpib fold_inv_b fold_state_b vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+xcna fold_drive_a fold_inv_a vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xcpa fold_drive_a fold_inv_a vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xcnb fold_drive_b fold_inv_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xcpb fold_drive_b fold_inv_b vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xcnan fold_drive_an fold_state_a vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xcpan fold_drive_an fold_state_a vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xcnbn fold_drive_bn fold_state_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xcpbn fold_drive_bn fold_state_b vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
 
 * about 20 kOhm into the pmos gates and 36 kOhm into the smaller nmos gates, edges of 3 ns to 5.5 ns, so
 * the current through the switches' overlap capacitance kicks a fold node by a few millivolts
