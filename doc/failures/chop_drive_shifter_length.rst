@@ -15,4 +15,4 @@ Cause
 Fix
   The pull-downs are 8 um by 0.6 um. At ss_cold and 1.08 V each carries 3.4 times the current of the
   pmos it fights (276 uA against 46 uA at tt), and the drive keeps its dead times at every corner
-  (chop_drive, 6.1 ns to 10.7 ns, commit 57d2558).
+  (chop_drive on commit 1d3f0d0, 6.4 ns to 11.1 ns).
