@@ -27,8 +27,8 @@ Fix
 
   Nets that make as the input chopper breaks and break just before it makes, with an overlap of 0.87
   to 0.96 of the dead time, left the excursion at 32 mV and the output departure at 4.3 mV to 5.2 mV at
-  ff_hot, with a 20 pF trial capacitor from inp to vss, because the turning-on and turning-off switches'
-  charges then no longer cancel.
+  ff_hot, with a 20 pF trial capacitor from inp to vss, where the next path's turn-on and the last
+  path's turn-off lay about 7 ns apart.
 
   CH2 now swaps from gate and late signals without a latch, so both its paths conduct from about 1 ns
   before the input chopper makes until after that edge, for 2.1 ns to 3.0 ns, inside dead times of

@@ -19,4 +19,4 @@ Fix
   fed through about 40 kOhm of rppd so that a releasing pull-down still conducts while the other output
   falls, and the late inverters are three times wider. A drive-only transient at ff_hot then left the
   shifter outputs 0.076 V and the late signals 0.07 V below vss, and device_voltage at ff_hot on commit
-  57d2558 finds no node of the drive at vdd beyond a rail by more than 0.1 V.
+  1d3f0d0 finds no node of the drive at vdd beyond a rail by more than 0.1 V.
