@@ -84,7 +84,7 @@ xgpb1 gate_b_top stop_b vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
 xgpb2 gate_b late_a gate_b_top vdd sg13_hv_pmos w=4u l=0.5u ng=2
 
 * dead-time delays: about 32 kOhm of rppd into 255 fF of cmim, an rc of 8.2 ns that varies by about 20 %
-* over the res and cap corners and holds the dead time between 6.1 ns and 10.7 ns at every corner; the
+* over the res and cap corners and holds the dead time between 6.4 ns and 11.1 ns at every corner; the
 * late inverters are wide because the non-overlap stacks couple a falling gate_a or gate_b into a late
 * signal held low, which a 1 um nmos let go 0.2 V below vss
 xdna1 delay_a phase_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1
