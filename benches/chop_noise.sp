@@ -73,9 +73,8 @@ setplot noise1
 write chop_noise.raw all
 
 * the fold chopper's overlap from one chop period of the whole follower
-* every node is written, since the deck cannot know which nets drive the fold chopper's gates
 tran 0.1n 400n 0 2n
-write chop_overlap.raw all
+write chop_overlap.raw v(xdut.fold_a) v(xdut.fold_b) v(xdut.fold_an) v(xdut.fold_bn)
 let stop = time[length(time) - 1]
 if stop < 399.96n
   echo "Error: the transient stopped at $&stop s"

@@ -144,13 +144,16 @@ def main():
     variant = os.environ.get("SIGNOFF_VARIANT")
     if variant is None:
         raise BenchFailure("SIGNOFF_VARIANT is not set; the row's at key sets it")
-    if variant not in ("0", "1"):
+    # a sweep on the command line passes the value as a number, 1.0 for 1
+    if variant.strip() not in ("0", "1", "0.0", "1.0"):
         raise BenchFailure(f"SIGNOFF_VARIANT is {variant!r}, neither 0 (plain) nor 1 (chopped)")
-    variant = int(variant)
+    variant = int(float(variant))
     top, files, _, instance = VARIANTS[variant]
 
     found = devices(variant, netlist)
-    nodes = sorted({net for device in found for net in (device.drain, device.gate, device.source)} - {"0"} | {"vdd"})
+    supplies = ("vdd", "vdd_dig") if variant == 1 else ("vdd",)
+    nodes = sorted({net for device in found for net in (device.drain, device.gate, device.source)} - {"0"}
+                   | set(supplies))
 
     params = {"vdd": vdd}
     body = [f".include {ROOT / name}" for name in files] + [""] + stimulus()
@@ -166,7 +169,7 @@ def main():
     simulate(deck)
 
     time, voltages = waveforms(run_dir / "device_voltage.raw", nodes)
-    report(stress.assess(time, voltages, found), len(found), variant == 1)
+    report(stress.assess(time, voltages, found, supplies), len(found), variant == 1)
 
 
 if __name__ == "__main__":

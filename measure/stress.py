@@ -175,11 +175,15 @@ def _node(voltages, net, size):
     return wave
 
 
-def largest(time, voltages, device, rails=("vdd", "0")):
+def largest(time, voltages, device, supplies=("vdd",)):
     """Largest |VGS|, |VDS| and |VGD| of one device and the furthest that a terminal goes beyond the rails, each
-    with the time at which it occurs."""
+    with the time at which it occurs. The upper rail is the highest of the supplies at each point, the lower one
+    node 0."""
     drain, gate, source = (_node(voltages, net, time.size) for net in (device.drain, device.gate, device.source))
-    high, low = (_node(voltages, net, time.size) for net in rails)
+    if not supplies:
+        raise MeasureError("no supply node names the upper rail")
+    high = np.max([_node(voltages, net, time.size) for net in supplies], axis=0)
+    low = np.zeros(time.size)
 
     # the channel end at the lower voltage (nmos) or the higher (pmos) is taken as the source at each point,
     # because an extraction may name a finger's ends either way round and a switch conducts both ways
@@ -198,11 +202,11 @@ def largest(time, voltages, device, rails=("vdd", "0")):
     return found
 
 
-def assess(time, voltages, devices, rails=("vdd", "0")):
+def assess(time, voltages, devices, supplies=("vdd",)):
     """Each device's largest voltage of each kind against its rating, the smallest margin first.
 
-    'voltages' maps an ngspice node name to its waveform over 'time'; node 0 needs none. 'rails' names the
-    highest and the lowest supply node.
+    'voltages' maps an ngspice node name to its waveform over 'time'; node 0 needs none. 'supplies' names
+    the supply nodes, the highest of which is the upper rail.
     """
     if not devices:
         raise MeasureError("no device to check")
@@ -215,7 +219,7 @@ def assess(time, voltages, devices, rails=("vdd", "0")):
     rows = []
     for device in devices:
         limits = rating(device.model, device.length)
-        for kind, (volts, at) in largest(time, voltages, device, rails).items():
+        for kind, (volts, at) in largest(time, voltages, device, supplies).items():
             rows.append(Stress(device, kind, volts, limits[kind], at))
     rows.sort(key=lambda row: (row.margin, row.device.path, KINDS.index(row.kind)))
     return rows

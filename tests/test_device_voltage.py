@@ -101,6 +101,15 @@ def test_node_beyond_a_rail():
     assert rail.margin == pytest.approx(THICK["rail"] - 0.6)
 
 
+def test_upper_rail_is_the_highest_supply():
+    voltages = {"d": np.array([0.0, 1.2, 1.2, 0.0]), "g": np.zeros(4), "s": np.zeros(4),
+                "vdd": np.array([0.0, 0.0, 3.3, 3.3]), "vdd_dig": np.full(4, 1.2)}
+    rail = {row.kind: row for row in assess(TIME, voltages, [device("xdut.x1")], ("vdd", "vdd_dig"))}["rail"]
+    assert rail.volts == pytest.approx(0.0)
+    alone = {row.kind: row for row in assess(TIME, voltages, [device("xdut.x1")])}["rail"]
+    assert (alone.volts, alone.time) == pytest.approx((1.2, 1e-6))
+
+
 def test_dummy_counts_at_zero_volts():
     rows = assess(TIME, {"vdd": SUPPLY}, [device("xdut.x2", nets=("0", "0", "0"))])
     assert len(rows) == 4
