@@ -2,20 +2,29 @@
 .subckt lr_input vdd vss inp inn dnl dnr dpl dpr ncopy vbtp vbtn vswp vswn
 
 * nmos main pair: 120 um2 a device holds its own offset to 0.9 mV, w/l 120 for gm/id near 15 at 125 C
-xn1 dnl inn sn vss sg13_hv_nmos w=120u l=1u ng=12
-xn2 dnr inp sn vss sg13_hv_nmos w=120u l=1u ng=12
+xn1 anl inn sn vss sg13_hv_nmos w=120u l=1u ng=12
+xn2 anr inp sn vss sg13_hv_nmos w=120u l=1u ng=12
 
 * nmos boost pair: equal to the main pair, so gm follows the boost current at any inversion level
-xnb1 dnl inn snb vss sg13_hv_nmos w=120u l=1u ng=12
-xnb2 dnr inp snb vss sg13_hv_nmos w=120u l=1u ng=12
+xnb1 anl inn snb vss sg13_hv_nmos w=120u l=1u ng=12
+xnb2 anr inp snb vss sg13_hv_nmos w=120u l=1u ng=12
 
 * pmos main pair: 80 um2 against the 50 um2 offset bound, in its own well to keep vt low near vss
-xp1 dpl inn sp sp sg13_hv_pmos w=160u l=0.5u ng=16
-xp2 dpr inp sp sp sg13_hv_pmos w=160u l=0.5u ng=16
+xp1 apl inn sp sp sg13_hv_pmos w=160u l=0.5u ng=16
+xp2 apr inp sp sp sg13_hv_pmos w=160u l=0.5u ng=16
 
 * pmos boost pair
-xpb1 dpl inn spb spb sg13_hv_pmos w=160u l=0.5u ng=16
-xpb2 dpr inp spb spb sg13_hv_pmos w=160u l=0.5u ng=16
+xpb1 apl inn spb spb sg13_hv_pmos w=160u l=0.5u ng=16
+xpb2 apr inp spb spb sg13_hv_pmos w=160u l=0.5u ng=16
+
+* nmos drain cascodes, gates on vdd: main and boost current at 0.6 of the pair's current density, so the pair
+* keeps 0.1 V above its vdsat at vdd - 0.2 V
+xcn1 dnl vdd anl vss sg13_hv_nmos w=240u l=0.6u ng=24
+xcn2 dnr vdd anr vss sg13_hv_nmos w=240u l=0.6u ng=24
+
+* pmos drain cascodes, gates on vss, each in a well of its own source to keep its vsg low at 0.2 V
+xcp1 dpl vss apl apl sg13_hv_pmos w=320u l=0.5u ng=32
+xcp2 dpr vss apr apr sg13_hv_pmos w=320u l=0.5u ng=32
 
 * fixed tails: 50 uA each, 0.3 V overdrive, 2 um for output resistance
 xtn sn vbtn vss vss sg13_hv_nmos w=25u l=2u ng=4

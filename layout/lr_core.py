@@ -53,7 +53,7 @@ COLUMN_NETS = [
     ("vbtn", 0.4), ("ncopy", 0.4), ("vswp", 0.4), ("fl_top", 0.4), ("vswn", 0.4), ("fl_bot", 0.4),
     ("inp", 0.4), ("sn", 0.4), ("inn", 0.4), ("snb", 0.4), ("sp", 0.4), ("spb", 0.4), ("swn", 0.4),
     ("swp", 0.4), ("vabp", 0.4), ("vabn", 0.4), ("vs1", 0.4), ("vs2", 0.4),
-    ("cpl", 0.4), ("cnl", 0.4), ("cpr", 0.4), ("cnr", 0.4),
+    ("cpl", 0.4), ("cnl", 0.4), ("cpr", 0.4), ("cnr", 0.4), ("anl", 0.4), ("apl", 0.4), ("anr", 0.4), ("apr", 0.4),
 ]
 # cascode sources and the fold nodes that lr_core joins them to
 FOLDS = {"cpl": "dnl", "cpr": "dnr", "cnl": "dpl", "cnr": "dpr"}
@@ -334,23 +334,25 @@ def draw_summing():
     sheet = Sheet("lr_summing")
 
     # bottom mirror
-    mirror = [(1, 2.0, 9.0, "dpl", "fl_bot", "vss"), (1, 2.0, 9.0, "dpr", "fl_bot", "vss")] * 5
-    top = crossed(sheet, "n", 0.0, 0.0, mirror, (1, 2.0, 9.0), "vss", ["dpl", None, "dpr"], ["fl_bot"])
+    mirror = [(1, 3.0, 13.5, "dpl", "fl_bot", "vss"), (1, 3.0, 13.5, "dpr", "fl_bot", "vss")] * 5
+    top = crossed(sheet, "n", 0.0, 0.0, mirror, (1, 3.0, 13.5), "vss", ["dpl", None, "dpr"], ["fl_bot"])
 
     # cascodes
-    left, right = (6, 0.45, 10.0, "fl_bot", "vbcn", "cnl"), (6, 0.45, 10.0, "gn", "vbcn", "cnr")
+    left, right = (6, 0.6, 10.0, "fl_bot", "vbcn", "cnl"), (6, 0.6, 10.0, "gn", "vbcn", "cnr")
     top = block(sheet, "n", 0.0, top + 2.0, palindrome([left, right, right, left]), "vss",
                 ["cnl", "fl_bot", "gn", "cnr"], ["vbcn"])
-    left, right = (6, 0.4, 10.0, "fl_top", "vbcp", "cpl"), (6, 0.4, 10.0, "gp", "vbcp", "cpr")
+    left, right = (6, 0.5, 10.0, "fl_top", "vbcp", "cpl"), (6, 0.5, 10.0, "gp", "vbcp", "cpr")
     top = block(sheet, "p", 0.0, top + 2.5, palindrome([left, right, right, left]), "vdd",
                 ["cpl", "fl_top", "gp", "cpr"], ["vbcp"])
 
     # fixed top sources, then the copies of half the nmos pair current
-    sources = [(1, 2.0, 9.0, "dnl", "vbp", "vdd"), (1, 2.0, 9.0, "dnr", "vbp", "vdd")] * 5
-    top = crossed(sheet, "p", 0.0, top + 2.0, sources, (1, 2.0, 9.0), "vdd", ["dnl", None, "dnr"], ["vbp"])
-    copies = [(1, 2.0, 15.0, "ncopy", "ncopy", "vdd"), (1, 2.0, 15.0, "dnl", "ncopy", "vdd"),
-              (1, 2.0, 15.0, "dnr", "ncopy", "vdd")] * 5
-    crossed(sheet, "p", 0.0, top + 2.0, copies, (1, 2.0, 15.0), "vdd", ["dnl", "ncopy", "dnr"], ["ncopy"])
+    # fingers of 15 um at most, so the far end of each stays within 20 um of the well tie below it
+    sources = [(1, 4.0, 15.0, "dnl", "vbp", "vdd"), (1, 4.0, 15.0, "dnr", "vbp", "vdd")] * 6
+    top = crossed(sheet, "p", 0.0, top + 2.0, sources, (1, 4.0, 15.0), "vdd", ["dnl", None, "dnr"], ["vbp"])
+    copies = [(1, 4.0, 12.5, "ncopy", "ncopy", "vdd"), (1, 4.0, 12.5, "dnl", "ncopy", "vdd"),
+              (1, 4.0, 12.5, "dnr", "ncopy", "vdd")] * 4
+    for _ in range(3):
+        top = crossed(sheet, "p", 0.0, top + 2.0, copies, (1, 4.0, 12.5), "vdd", ["dnl", "ncopy", "dnr"], ["ncopy"])
     cover(sheet, "tgo", ["activ"], 0.7)
 
     sheet.finish(["vdd", "vss", "dnl", "dnr", "dpl", "dpr", "ncopy", "fl_top", "fl_bot", "gp", "gn",
@@ -368,11 +370,11 @@ def draw_input():
     sheet = Sheet("lr_input")
 
     # nmos main and boost pairs with their switch, twelve fingers each
-    pairs = [(1, 1.0, 10.0, "dnl", "inn", "sn"), (1, 1.0, 10.0, "dnr", "inp", "sn"),
-             (1, 1.0, 10.0, "dnl", "inn", "snb"), (1, 1.0, 10.0, "dnr", "inp", "snb"),
+    pairs = [(1, 1.0, 10.0, "anl", "inn", "sn"), (1, 1.0, 10.0, "anr", "inp", "sn"),
+             (1, 1.0, 10.0, "anl", "inn", "snb"), (1, 1.0, 10.0, "anr", "inp", "snb"),
              (1, 1.0, 10.0, "swn", "vswn", "sn")] * 6
     top = crossed(sheet, "n", 0.0, 0.0, pairs, (1, 1.0, 10.0), "vss",
-                  ["dnl", "sn", "swn", "snb", "dnr"], ["inn", "vswn", "inp"])
+                  ["anl", "sn", "swn", "snb", "anr"], ["inn", "vswn", "inp"])
 
     # nmos tail, switch mirror and the ncopy sources
     mpd, mpb = (1, 2.0, 6.25, "swp", "swp", "vss"), (1, 2.0, 6.25, "snb", "swp", "vss")
@@ -381,17 +383,26 @@ def draw_input():
     top = crossed(sheet, "n", 0.0, top + 2.0, [mpd, mpb, tail, kb, mpd, mpb, tail, kt], (1, 2.0, 6.25), "vss",
                   ["swp", "snb", "ncopy", "sn"], ["swp", "vbtn"])
 
+    # drain cascodes: nmos with gates on vdd, then each pmos in a well of its own source
+    left, right = (6, 0.6, 10.0, "dnl", "vdd", "anl"), (6, 0.6, 10.0, "dnr", "vdd", "anr")
+    top = block(sheet, "n", 0.0, top + 2.0, palindrome([left, right, right, left]), "vss",
+                ["anl", "dnl", "dnr", "anr"], ["vdd"])
+    for drain, source in (("dpl", "apl"), ("dpr", "apr")):
+        ends = [(1, 0.5, 10.0, source, source, source)]
+        top = block(sheet, "p", 0.0, top + 3.0, ends + [(8, 0.5, 10.0, drain, "vss", source)] * 4 + ends, source,
+                    [source, drain], ["vss"])
+
     # pmos pairs: main pair and switch in two sp wells between the boost pair's two spb wells
-    main = [(2, 0.5, 10.0, "dpl", "inn", "sp"), (2, 0.5, 10.0, "dpr", "inp", "sp"),
+    main = [(2, 0.5, 10.0, "apl", "inn", "sp"), (2, 0.5, 10.0, "apr", "inp", "sp"),
             (2, 0.5, 10.0, "swp", "vswp", "sp")] * 4
-    boost = [(2, 0.5, 10.0, "dpl", "inn", "spb"), (2, 0.5, 10.0, "dpr", "inp", "spb")] * 4
+    boost = [(2, 0.5, 10.0, "apl", "inn", "spb"), (2, 0.5, 10.0, "apr", "inp", "spb")] * 4
     dummy = (1, 0.5, 10.0)
     shift = (row_width(main) - row_width(boost)) / 2
-    rows = [(boost, "spb", shift, 2.5), (main, "sp", 0.0, 2.5), (main[::-1], "sp", 0.0, 2.0),
+    rows = [(boost, "spb", shift, 3.0), (main, "sp", 0.0, 2.5), (main[::-1], "sp", 0.0, 2.0),
             (boost[::-1], "spb", shift, 2.5)]
     for units, well, x, gap in rows:
         ends = [dummy + (well, well, well)]
-        nets = ["dpl", "swp", "dpr"] if well == "sp" else ["dpl", None, "dpr"]
+        nets = ["apl", "swp", "apr"] if well == "sp" else ["apl", None, "apr"]
         gates = ["inn", "vswp", "inp"] if well == "sp" else ["inn", None, "inp"]
         top = block(sheet, "p", x, top + gap, ends + units + ends, well, nets, gates)
 
