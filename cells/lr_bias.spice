@@ -23,7 +23,7 @@ xdtn vbtn vbtn vss vss sg13_hv_nmos w=5u l=2u ng=1
 xm5 vbcp vbn vss vss sg13_hv_nmos w=5u l=2u ng=1
 xdcp vbcp vbcp vdd vdd sg13_hv_pmos w=13u l=2u ng=1
 xm6 vbcn vbp vdd vdd sg13_hv_pmos w=30u l=2u ng=4
-xdcn vbcn vbcn vss vss sg13_hv_nmos w=2.8u l=2u ng=1
+xdcn vbcn vbcn vss vss sg13_hv_nmos w=3u l=2u ng=1
 
 * switch references: a threshold plus about 0.45 V, so both pairs overlap at mid-supply at ss_cold and 3.0 V
 xm7 vswp vbn vss vss sg13_hv_nmos w=5u l=2u ng=1

@@ -14,6 +14,10 @@ xfn fl_top vabn fl_bot vss sg13_hv_nmos w=8u l=1u ng=2
 * the branch, and without the clamp fl_top falls onto fl_bot and its recovery kicks the bottom mirror
 xcl vdd vdd fl_top vss sg13_hv_nmos w=10u l=1u ng=2
 
+* clamp of gp at about vabn - vt, off in operation. with the input beyond the output's reach near vdd, gp and gn
+* otherwise fall to about 0.2 V and the output pair holds more than 3.3 V across its oxide at 3.6 V
+xcg vdd vabn gp vss sg13_hv_nmos w=10u l=1u ng=2
+
 * pmos stack at 10 uA: xmp over 33 for 330 uA and control over 1.5 for 15 uA, which sets iq near 400 uA
 xsp1 vs1 vs1 vdd vdd sg13_hv_pmos w=27u l=0.5u ng=2
 xsp2 vabp vabp vs1 vdd sg13_hv_pmos w=13.34u l=1u ng=2

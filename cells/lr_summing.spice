@@ -10,9 +10,9 @@ xtl dnl vbp vdd vdd sg13_hv_pmos w=180u l=4u ng=12
 xtr dnr vbp vdd vdd sg13_hv_pmos w=180u l=4u ng=12
 
 * half the nmos pair current from ncopy: up to 56 uA, sized wider than xtl to keep its vdsat in budget, 4 um like xtl
-xkd ncopy ncopy vdd vdd sg13_hv_pmos w=300u l=4u ng=24
-xkl dnl ncopy vdd vdd sg13_hv_pmos w=300u l=4u ng=24
-xkr dnr ncopy vdd vdd sg13_hv_pmos w=300u l=4u ng=24
+xkd ncopy ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=10
+xkl dnl ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=10
+xkr dnr ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=10
 
 * pmos cascodes: wide and at the rated 0.5 um, so their gm keeps the pole at dnr well above the miller loop
 * through gp
@@ -21,12 +21,12 @@ xpcr gp vbcp cpr vdd sg13_hv_pmos w=240u l=0.5u ng=24
 
 * nmos cascodes: 30 uA in weak inversion, wide and at the rated 0.6 um because dpr carries the pmos pair drains,
 * and a slow pole there rings with the miller loop through gn (1 dB of gain margin at 30 um wide)
-xncl fl_bot vbcn cnl vss sg13_hv_nmos w=240u l=0.6u ng=24
-xncr gn vbcn cnr vss sg13_hv_nmos w=240u l=0.6u ng=24
+xncl fl_bot vbcn cnl vss sg13_hv_nmos w=320u l=0.6u ng=32
+xncr gn vbcn cnr vss sg13_hv_nmos w=320u l=0.6u ng=32
 
 * bottom mirror: up to 87 uA near vss, 405 um2 for 0.45 %. It stops at 3 um because its gates load fl_bot,
 * and at 4 um that pole left 55.5 degrees of phase margin at ff_cold on the schematic
-xbl dpl fl_bot vss vss sg13_hv_nmos w=135u l=3u ng=10
-xbr dpr fl_bot vss vss sg13_hv_nmos w=135u l=3u ng=10
+xbl dpl fl_bot vss vss sg13_hv_nmos w=123.75u l=2.75u ng=10
+xbr dpr fl_bot vss vss sg13_hv_nmos w=123.75u l=2.75u ng=10
 
 .ends lr_summing

@@ -312,7 +312,7 @@ def draw_classab():
     nmos = palindrome([(1, 1.0, 4.0, "gp", "vabn", "gn"), (1, 1.0, 4.0, "fl_top", "vabn", "fl_bot"),
                        (1, 1.0, 2.67, "vabn", "vabn", "vs2"), (1, 0.6, 6.75, "vs2", "vs2", "vss")])
     source = [(1, 2.0, 2.5, "vabp", "vbn", "vss")] * 2
-    clamp = [(2, 1.0, 5.0, "vdd", "vdd", "fl_top")]
+    clamp = [(2, 1.0, 5.0, "vdd", "vdd", "fl_top"), (2, 1.0, 5.0, "vdd", "vabn", "gp")]
     top = block(sheet, "n", 0.0, 0.0, ends + nmos + ends + source + clamp, "vss",
                 ["gp", "gn", "fl_top", "fl_bot", "vs2", "vabn", "vabp", "vdd"], ["vabn", "vs2", "vbn", "vdd"])
 
@@ -334,11 +334,11 @@ def draw_summing():
     sheet = Sheet("lr_summing")
 
     # bottom mirror
-    mirror = [(1, 3.0, 13.5, "dpl", "fl_bot", "vss"), (1, 3.0, 13.5, "dpr", "fl_bot", "vss")] * 5
-    top = crossed(sheet, "n", 0.0, 0.0, mirror, (1, 3.0, 13.5), "vss", ["dpl", None, "dpr"], ["fl_bot"])
+    mirror = [(1, 2.75, 12.375, "dpl", "fl_bot", "vss"), (1, 2.75, 12.375, "dpr", "fl_bot", "vss")] * 5
+    top = crossed(sheet, "n", 0.0, 0.0, mirror, (1, 2.75, 12.375), "vss", ["dpl", None, "dpr"], ["fl_bot"])
 
     # cascodes
-    left, right = (6, 0.6, 10.0, "fl_bot", "vbcn", "cnl"), (6, 0.6, 10.0, "gn", "vbcn", "cnr")
+    left, right = (8, 0.6, 10.0, "fl_bot", "vbcn", "cnl"), (8, 0.6, 10.0, "gn", "vbcn", "cnr")
     top = block(sheet, "n", 0.0, top + 2.0, palindrome([left, right, right, left]), "vss",
                 ["cnl", "fl_bot", "gn", "cnr"], ["vbcn"])
     left, right = (6, 0.5, 10.0, "fl_top", "vbcp", "cpl"), (6, 0.5, 10.0, "gp", "vbcp", "cpr")
@@ -349,10 +349,9 @@ def draw_summing():
     # fingers of 15 um at most, so the far end of each stays within 20 um of the well tie below it
     sources = [(1, 4.0, 15.0, "dnl", "vbp", "vdd"), (1, 4.0, 15.0, "dnr", "vbp", "vdd")] * 6
     top = crossed(sheet, "p", 0.0, top + 2.0, sources, (1, 4.0, 15.0), "vdd", ["dnl", None, "dnr"], ["vbp"])
-    copies = [(1, 4.0, 12.5, "ncopy", "ncopy", "vdd"), (1, 4.0, 12.5, "dnl", "ncopy", "vdd"),
-              (1, 4.0, 12.5, "dnr", "ncopy", "vdd")] * 4
-    for _ in range(3):
-        top = crossed(sheet, "p", 0.0, top + 2.0, copies, (1, 4.0, 12.5), "vdd", ["dnl", "ncopy", "dnr"], ["ncopy"])
+    copies = [(1, 2.0, 15.0, "ncopy", "ncopy", "vdd"), (1, 2.0, 15.0, "dnl", "ncopy", "vdd"),
+              (1, 2.0, 15.0, "dnr", "ncopy", "vdd")] * 5
+    crossed(sheet, "p", 0.0, top + 2.0, copies, (1, 2.0, 15.0), "vdd", ["dnl", "ncopy", "dnr"], ["ncopy"])
     cover(sheet, "tgo", ["activ"], 0.7)
 
     sheet.finish(["vdd", "vss", "dnl", "dnr", "dpl", "dpr", "ncopy", "fl_top", "fl_bot", "gp", "gn",
@@ -376,12 +375,13 @@ def draw_input():
     top = crossed(sheet, "n", 0.0, 0.0, pairs, (1, 1.0, 10.0), "vss",
                   ["anl", "sn", "swn", "snb", "anr"], ["inn", "vswn", "inp"])
 
-    # nmos tail, switch mirror and the ncopy sources
+    # nmos tail, switch mirror, the ncopy sources and the cascode bleeds
     mpd, mpb = (1, 2.0, 6.25, "swp", "swp", "vss"), (1, 2.0, 6.25, "snb", "swp", "vss")
     kb, kt = (1, 2.0, 6.25, "ncopy", "swp", "vss"), (1, 2.0, 6.25, "ncopy", "vbtn", "vss")
     tail = (1, 2.0, 6.25, "sn", "vbtn", "vss")
-    top = crossed(sheet, "n", 0.0, top + 2.0, [mpd, mpb, tail, kb, mpd, mpb, tail, kt], (1, 2.0, 6.25), "vss",
-                  ["swp", "snb", "ncopy", "sn"], ["swp", "vbtn"])
+    bleeds = (1, 4.0, 1.0, "anl", "vbtn", "vss"), (1, 4.0, 1.0, "anr", "vbtn", "vss")
+    top = crossed(sheet, "n", 0.0, top + 2.0, [bleeds[0], mpd, mpb, tail, kb, mpd, mpb, tail, kt, bleeds[1]],
+                  (1, 2.0, 6.25), "vss", ["swp", "snb", "ncopy", "sn", "anl", "anr"], ["swp", "vbtn"])
 
     # drain cascodes: nmos with gates on vdd, then each pmos in a well of its own source
     left, right = (6, 0.6, 10.0, "dnl", "vdd", "anl"), (6, 0.6, 10.0, "dnr", "vdd", "anr")
@@ -406,11 +406,12 @@ def draw_input():
         gates = ["inn", "vswp", "inp"] if well == "sp" else ["inn", None, "inp"]
         top = block(sheet, "p", x, top + gap, ends + units + ends, well, nets, gates)
 
-    # pmos tail, switch mirror and the ncopy source
+    # pmos tail, switch mirror, the ncopy source and the cascode bleeds
     msd, msb = (1, 2.0, 8.5, "swn", "swn", "vdd"), (1, 2.0, 8.5, "spb", "swn", "vdd")
     ks, tp = (1, 2.0, 8.5, "ncopy", "swn", "vdd"), (1, 2.0, 8.5, "sp", "vbtp", "vdd")
-    crossed(sheet, "p", 0.0, top + 2.5, [msd, msb, tp, ks, tp, msb, msd] * 2, (1, 2.0, 8.5), "vdd",
-            ["swn", "spb", "ncopy", "sp"], ["swn", "vbtp"])
+    bleeds = (1, 2.0, 4.08, "apl", "vbtp", "vdd"), (1, 2.0, 4.08, "apr", "vbtp", "vdd")
+    crossed(sheet, "p", 0.0, top + 2.5, [bleeds[0]] + [msd, msb, tp, ks, tp, msb, msd] * 2 + [bleeds[1]],
+            (1, 2.0, 8.5), "vdd", ["swn", "spb", "ncopy", "sp", "apl", "apr"], ["swn", "vbtp"])
     cover(sheet, "tgo", ["activ"], 0.7)
 
     sheet.finish(["vdd", "vss", "inp", "inn", "dnl", "dnr", "dpl", "dpr", "ncopy", "vbtp", "vbtn", "vswp", "vswn"])
