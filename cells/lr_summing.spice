@@ -4,10 +4,10 @@
 * the cascodes' sources are ports of their own (cpl, cpr, cnl, cnr), so a fold chopper can sit between
 * them and the fold nodes; lr_core joins them straight to dnl, dnr, dpl and dpr
 
-* fixed top sources: i_b0 of 30 uA, 0.25 V overdrive at tt to stay under 0.31 V at ff_hot, 4 um for the fold
-* nodes' output resistance
-xtl dnl vbp vdd vdd sg13_hv_pmos w=180u l=4u ng=12
-xtr dnr vbp vdd vdd sg13_hv_pmos w=180u l=4u ng=12
+* fixed top sources: i_b0 of 30 uA and the 2 uA of the nmos bleeds in lr_input, 0.25 V overdrive at tt to stay
+* under 0.31 V at ff_hot, 3.5 um for the fold nodes' output resistance (iq reached 481 uA at tt with 4 um)
+xtl dnl vbp vdd vdd sg13_hv_pmos w=180u l=3.5u ng=12
+xtr dnr vbp vdd vdd sg13_hv_pmos w=180u l=3.5u ng=12
 
 * half the nmos pair current from ncopy: up to 56 uA, sized wider than xtl to keep its vdsat in budget, 4 um like xtl
 xkd ncopy ncopy vdd vdd sg13_hv_pmos w=150u l=2u ng=10

@@ -347,8 +347,8 @@ def draw_summing():
 
     # fixed top sources, then the copies of half the nmos pair current
     # fingers of 15 um at most, so the far end of each stays within 20 um of the well tie below it
-    sources = [(1, 4.0, 15.0, "dnl", "vbp", "vdd"), (1, 4.0, 15.0, "dnr", "vbp", "vdd")] * 6
-    top = crossed(sheet, "p", 0.0, top + 2.0, sources, (1, 4.0, 15.0), "vdd", ["dnl", None, "dnr"], ["vbp"])
+    sources = [(1, 3.5, 15.0, "dnl", "vbp", "vdd"), (1, 3.5, 15.0, "dnr", "vbp", "vdd")] * 6
+    top = crossed(sheet, "p", 0.0, top + 2.0, sources, (1, 3.5, 15.0), "vdd", ["dnl", None, "dnr"], ["vbp"])
     copies = [(1, 2.0, 15.0, "ncopy", "ncopy", "vdd"), (1, 2.0, 15.0, "dnl", "ncopy", "vdd"),
               (1, 2.0, 15.0, "dnr", "ncopy", "vdd")] * 5
     crossed(sheet, "p", 0.0, top + 2.0, copies, (1, 2.0, 15.0), "vdd", ["dnl", "ncopy", "dnr"], ["ncopy"])
