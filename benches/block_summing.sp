@@ -10,11 +10,11 @@ xref vdd ibias bench_reference
 xbias vdd 0 ibias vbp vbcp vbcn vbn vbtp vbtn vswp vswn lr_bias
 
 * the input pairs at mid-supply: each drain carries half its 50 uA tail, and ncopy half the nmos pair. The
-* drain cascodes add their bleeds, 2 uA from each of dnl and dnr and 6 uA into each of dpl and dpr
+* drain cascodes add their bleeds, 2 uA from each of dnl and dnr and 12 uA into each of dpl and dpr
 idnl dnl 0 {pair + 2u}
 idnr dnr 0 {pair + 2u}
-idpl vdd dpl {pair + 6u}
-idpr vdd dpr {pair + 6u}
+idpl vdd dpl {pair + 12u}
+idpr vdd dpr {pair + 12u}
 incopy ncopy 0 {pair}
 
 xdut vdd 0 dnl dnr dpl dpr ncopy fl_top fl_bot gp gn vbp vbcp vbcn dnl dnr dpl dpr lr_summing

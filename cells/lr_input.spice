@@ -27,11 +27,11 @@ xcp1 dpl vss apl apl sg13_hv_pmos w=320u l=0.5u ng=32
 xcp2 dpr vss apr apr sg13_hv_pmos w=320u l=0.5u ng=32
 
 * bleeds through the drain cascodes, so that a pair drain stays inside the rails while its pair is off: 2 uA
-* into vss, and 6 uA from vdd, which holds apl and apr 0.3 V above vss at ff_hot
+* into vss, and 12 uA from vdd, which holds apl and apr 0.3 V above vss at ff_hot
 xbn1 anl vbtn vss vss sg13_hv_nmos w=2u l=4u ng=2
 xbn2 anr vbtn vss vss sg13_hv_nmos w=2u l=4u ng=2
-xbp1 apl vbtp vdd vdd sg13_hv_pmos w=8.16u l=2u ng=2
-xbp2 apr vbtp vdd vdd sg13_hv_pmos w=8.16u l=2u ng=2
+xbp1 apl vbtp vdd vdd sg13_hv_pmos w=16.32u l=2u ng=2
+xbp2 apr vbtp vdd vdd sg13_hv_pmos w=16.32u l=2u ng=2
 
 * fixed tails: 50 uA each, 0.3 V overdrive, 2 um for output resistance
 xtn sn vbtn vss vss sg13_hv_nmos w=25u l=2u ng=4

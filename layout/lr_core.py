@@ -409,7 +409,7 @@ def draw_input():
     # pmos tail, switch mirror, the ncopy source and the cascode bleeds
     msd, msb = (1, 2.0, 8.5, "swn", "swn", "vdd"), (1, 2.0, 8.5, "spb", "swn", "vdd")
     ks, tp = (1, 2.0, 8.5, "ncopy", "swn", "vdd"), (1, 2.0, 8.5, "sp", "vbtp", "vdd")
-    bleeds = (1, 2.0, 4.08, "apl", "vbtp", "vdd"), (1, 2.0, 4.08, "apr", "vbtp", "vdd")
+    bleeds = (1, 2.0, 8.16, "apl", "vbtp", "vdd"), (1, 2.0, 8.16, "apr", "vbtp", "vdd")
     crossed(sheet, "p", 0.0, top + 2.5, [bleeds[0]] + [msd, msb, tp, ks, tp, msb, msd] * 2 + [bleeds[1]],
             (1, 2.0, 8.5), "vdd", ["swn", "spb", "ncopy", "sp", "apl", "apr"], ["swn", "vbtp"])
     cover(sheet, "tgo", ["activ"], 0.7)
