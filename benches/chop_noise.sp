@@ -4,8 +4,9 @@ laurel-rail chopped variant, input noise of the follower in phase a, for the cho
 .include benches/reference.spice
 
 * gmin stepping never finds the chopper drive's state and is skipped; where source stepping fails too, ngspice
-* settles the operating point in time, and the post checks the state
-.option optran=1 0 1 10n 10u 0 gminsteps=0
+* settles the operating point in time with its sources ramped over 2 us (the optran command), and the post
+* checks the state
+.option gminsteps=0
 
 .param vdd = 3.3
 .param vdd_dig = 1.2
@@ -61,6 +62,7 @@ vforce_gn force_gn 0 0
 rforce_gn force_gn xdut.xcore.gn 1e15 noisy=0
 
 .control
+optran 1 0 1 10n 10u 2u
 op
 let op_error_mv = abs(v(out) - v(src)) * 1e3
 print op_error_mv

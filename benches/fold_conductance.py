@@ -31,6 +31,7 @@ def control(gates):
     currents = " ".join(f"i(vforce_{net})" for net in FORCED)
     return "\n".join([
         ".control",
+        "optran 1 0 1 10n 10u 2u",
         "op",
         "let op_error_mv = abs(v(out) - v(src)) * 1e3",
         "print op_error_mv",

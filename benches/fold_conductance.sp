@@ -4,8 +4,9 @@ laurel-rail chopped variant, output conductance of the fold nodes in phase a and
 .include benches/reference.spice
 
 * gmin stepping never finds the chopper drive's state and is skipped; where source stepping fails too, ngspice
-* settles the operating point in time, and the bench checks the state
-.option optran=1 0 1 10n 10u 0 gminsteps=0
+* settles the operating point in time with its sources ramped over 2 us (the optran command), and the bench
+* checks the state
+.option gminsteps=0
 
 .param vdd = 3.3
 .param vdd_dig = 1.2

@@ -125,15 +125,6 @@ xfpb phase_b drive_b vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
 xfnbn phase_bn drive_bn vss vss sg13_hv_nmos w=2u l=0.6u ng=2
 xfpbn phase_bn drive_bn vdd vdd sg13_hv_pmos w=4u l=0.5u ng=2
 
-* about 40 fF on each middle node of a pmos stack: with both pmos off it floats, and a gate edge took it
-* 0.3 V beyond a rail
-xct1 gate_a_top vss cap_cmim w=5u l=5u
-xct2 gate_b_top vss cap_cmim w=5u l=5u
-xct3 fold_hold_a_top vss cap_cmim w=5u l=5u
-xct4 fold_hold_b_top vss cap_cmim w=5u l=5u
-xct5 fold_state_a_top vss cap_cmim w=7u l=7u
-xct6 fold_state_b_top vss cap_cmim w=7u l=7u
-
 * wire loads
 xw1 shift_a vss cparasitic c=20f
 xw2 shift_b vss cparasitic c=20f

@@ -388,8 +388,10 @@ Review of the chopped variant on transistors
 --------------------------------------------
 
 The chopped variant on transistors was read with its cells, drive, logic, open items and the chop_follow
-waveforms of all 16 mismatch samples at tt and 0.2 V. Five faults were found. H4 is fixed, and the others wait
-for the changes that "The chopped variant", subsection "After the first cut", of the architecture carries.
+waveforms of all 16 mismatch samples at tt and 0.2 V. Five faults were found. H4 was fixed first, and the
+others with the changes that "The chopped variant", subsection "After the first cut", of the architecture carries.
+The figures of their states come from the sign-off run of the working tree after commit 1bd3084 and the
+development runs named in the failure notes, and the README's results table holds the current ones.
 
 .. list-table::
    :header-rows: 1
@@ -405,20 +407,25 @@ for the changes that "The chopped variant", subsection "After the first cut", of
        over the samples. The summing cascodes' mismatch and VGS difference reach the input as the fold nodes'
        output conductance over gm_in, and the same path gives 16.8 nV/rtHz of the 10 Hz estimate at ss_hot.
      - blocks chopped_offset and chop_noise_10hz
-     - Fold nodes of at most 2.5 uS, static and overlap together, at their rest voltages.
-     - Open, chopped_offset and chop_noise_10hz in signoff/pending.
+     - Fold nodes of at most 2.5 uS, static and overlap together, at their rest voltages: the pairs' drains on
+       cascodes of their own, longer top sources and bottom mirror, summing cascodes at the rated lengths.
+     - chopped_offset and chop_noise_10hz are met. The fold nodes keep 8 uS to 17 uS, so chop_fold_conductance
+       and chop_static_offset (the fold_conductance and chop_follow benches) stay open in signoff/pending.
    * - H2
      - The input current is the channel charge of CH1 times the difference between the shares that return to
        the 1 kOhm source and to the output. Dummies on the pair side do not change those shares.
      - blocks chop_input_bias_current and chopped_follower near vdd
      - An input node as stiff as the output on the edge's time scale, a MIM capacitor from inp to vss.
-     - Open, in signoff/pending.
+     - 40 pF in lr_core_chop (doc/failures/chop_input_current.rst). chop_input_bias_current and its 100 Ohm row
+       are met except at ff_hot and 0.2 V, where a static leakage of about 7 nA remains (signoff/pending).
    * - H3
      - The summing cascodes and the level shifter's pull-downs are shorter than the rated lengths, and the
        drive's nodes overshoot the rails at chop edges.
      - reliability
      - Devices at the rated length, every oxide within 3.3 V at every supply, gates between clamped levels.
-     - Open, device_voltage_margin in signoff/pending.
+     - The rated lengths, the output-gate clamp and the pairs' drain cascodes meet device_voltage_margin for
+       the plain amplifier. The clamped gate levels are not built, so the chopped variant stays open
+       (doc/failures/chop_drive_clamp.rst, signoff/pending).
    * - H4
      - chop_follow at ss_cold and 0.2 V, and chop_loop at ff_cold in phase b with the input at vdd - 0.2 V,
        found no operating point, so five rows had no value at a corner.
@@ -433,4 +440,54 @@ for the changes that "The chopped variant", subsection "After the first cut", of
        channel charge and overlap capacitance and the cascodes into the Miller capacitors.
      - error for an ADC that samples out of step with the chop clock
      - CH2's gate edges sloped to a few nanoseconds, with the longer overlap counted in the fold-node budget.
-     - Open, chop_fold_excursion in signoff/pending.
+     - CH2 has gate nets of its own with edges of 3 ns to 5 ns (doc/failures/chop_drive_fold_edges.rst).
+       chop_fold_excursion and chop_edge_departure are met at every corner.
+
+Review of the plan's change after the first cut
+------------------------------------------------
+
+The plan's subsection "After the first cut" was read before it was built, by hand calculation, and five faults
+were found. Each is fixed in the plan and covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - E1
+     - Cascoded fold loads take the summing cascodes' headroom: at ff_hot and vdd - 0.2 V a bottom fold node
+       lifted to about 0.5 V leaves the right NMOS cascode about 0.03 V of VDS.
+     - loses gain and loop margin in both variants
+     - The fold nodes keep vdd - 0.25 V and 0.3 V, the loads get length at unchanged overdrive, and only the
+       pairs' drains are cascoded, with gates toward the far rail.
+     - summing_headroom, the loop rows of both variants and every plain row are met. ugf_flatness, a stretch
+       row, reads up to 21.8 % (signoff/pending, crossing_ugf_flatness).
+   * - E2
+     - Slow CH1 edges leave the 1 kOhm side's share on the pair gate, about 46 nA at a 5 ns edge.
+     - blocks the bias current and chopped_follower near vdd
+     - A MIM capacitor from inp to vss, sized by a run.
+     - 40 pF (doc/failures/chop_input_current.rst). chop_input_bias_current at 1 kOhm and its 100 Ohm row are
+       met except for a static leakage at ff_hot and 0.2 V, and chopped_follower misses near vdd (signoff/pending).
+   * - E3
+     - A longer CH2 overlap adds 2 t_ov / (T (R_on + 2/gm)) of fold-node conductance, unseen by the
+       static-phase noise estimate.
+     - blocks the 10 Hz noise and the offset budget, unseen
+     - No overlap beyond CH1's dead time, and its share counted in the fold-node budget.
+     - chop_fold_overlap (at most 5 ns, 2.3 ns to 3.1 ns) is met, the fold_conductance bench prints the
+       overlap's share (about 0.15 uS) and chop_noise its noise share beside the folded and unfolded ones.
+       chop_fold_conductance stays open for its static part (signoff/pending).
+   * - E4
+     - At 3.6 V every inverter of the drive holds 3.6 V across its gate, and CH1 holds 3.4 V.
+     - oxide over its rating at 125 C
+     - The chopper drive and switch gates between clamped levels, idle at 3.0 V.
+     - device_voltage_margin is met for the plain amplifier. The clamp needs a voltage reference, so the
+       chopped variant stays open (doc/failures/chop_drive_clamp.rst, signoff/pending).
+   * - E5
+     - CH2 keeps the fast edges that fail the excursion row, 56.6 mV at ff_hot.
+     - fold devices leave saturation at an edge
+     - CH2's gate edges sloped to a few nanoseconds, with the longer overlap counted in E3.
+     - chop_fold_excursion (at most 22 mV) and chop_edge_departure (at most 0.9 mV) are met at every corner.

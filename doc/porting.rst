@@ -40,17 +40,24 @@ amplifier follow from this limit, from matching and from speed.
      - 1 um / 0.5 um
      - The pair gates are driven from outside the cell. Each switch matches its pair device, so the hand-over
        is centred on its reference.
-   * - summing cascodes (xncl, xncr, xpcl, xpcr)
-     - 0.45 um / 0.4 um
-     - Their gates sit on the cascode biases, so VGS stays near a threshold. At the minimum length and 240 um
-       wide they keep the poles at cp and cn well above the inner Miller loop.
-   * - sources, mirrors and bias diodes
+   * - summing cascodes (xncl, xncr, xpcl, xpcr) and pair-drain cascodes (xcn1, xcn2, xcp1, xcp2)
+     - 0.6 um / 0.5 um
+     - They hold up to about 3 V from drain to source when the output or an input sits at a rail, so they are
+       drawn at the rated lengths, wide enough to keep their poles well above the inner Miller loop.
+   * - bottom mirror, top sources
+     - 2.75 um / 3.5 um
+     - Length raises the fold nodes' output resistance at unchanged overdrive. The bottom mirror stops at
+       2.75 um because its gates load fl_bot, and the top sources at 3.5 um because of the quiescent current.
+   * - other sources, mirrors and bias diodes
      - 2 um
      - At 2 um the 3 nm length sigma of the kit adds 0.21 % to a mirror, less than its threshold term
        (doc/mirror_sizing.rst).
 
-No bench of the sign-off compares gate-source voltages with the oxide limit. Note that the supply reaches 3.6 V,
-above the 3.3 V at which the limit is stated.
+The device_voltage bench compares each device's VGS, VGD and VDS with these ratings over power-up, a dip and
+steps of the input into each rail, with VDS held to the 3.6 V supply, since the kit gives no operating rating for
+it, and no node more than 0.1 V beyond a rail (measure/stress.py states each rating with its source and each
+assumption). The supply reaches 3.6 V, above the 3.3 V at which the oxide limit is stated, so the output gates are
+clamped (xcg in lr_classab) and the pairs' drains are held by their cascodes and bleed currents.
 
 Headroom
 --------

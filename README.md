@@ -31,8 +31,9 @@ A chopped low-flicker variant, lr_amp_chop, moves the offset and flicker noise o
 frequency. An input chopper (lr_chop_in, CH1) swaps inp and inn ahead of both pairs and breaks before it makes,
 with half-size dummy switches on the pair side. A fold chopper (lr_chop_fold, CH2) swaps the fold nodes on their
 way into the summing circuit's cascodes and makes before it breaks, so no fold node floats. lr_chop_drive shifts
-the chop phase from the logic's 1.2 V supply to vdd and makes the two phases with a dead time of about 11 ns and
-their complements. The clock logic, lr_chop_clock in SystemVerilog (logic/), divides the sensor interface's clock
+the chop phase from the logic's 1.2 V supply to vdd and makes the two phases with a dead time of 6 ns to 11 ns and
+their complements, and CH2's own gate nets with edges of 3 ns to 5 ns, which swap CH2 as CH1 makes. A 40 pF MIM
+capacitor from inp to vss keeps the input as stiff as the output at the chop edges. The clock logic, lr_chop_clock in SystemVerilog (logic/), divides the sensor interface's clock
 by 16, 32, 64 or 128 (250 kHz by default from 8 MHz). The output carries a square-wave ripple of the first
 stage's offset at the chop frequency, and the average over whole chop periods holds only the residual offset.
 With chop_en low the variant sits in phase a and is the plain amplifier with switches in series. The chopped
@@ -124,8 +125,9 @@ routed clock logic on the kit's transistors at tt, the output quiescent current 
 every corner, the class-AB control current over the input range, the saturation margin of the summing circuit and
 the output pair, start-up with the input near each rail and inside each pair hand-over, the gain margin of the
 follower loop, and, for the chopped variant, its loop in each static phase, the drive's dead times, the input
-chopper's on resistance, the fold-node excursion and the input bias current at a chop edge, start-up and chop_en
-both ways, the supply current, the device voltages against the kit's ratings, the estimated chopped noise density
+chopper's on resistance, the fold chopper's overlap, the fold nodes' output conductance, the fold-node
+excursion, the input bias current through 1 kOhm and 100 Ohm, the unchopped offset, the output's departure after
+a chop edge, start-up and chop_en both ways, the supply current, the device voltages against the kit's ratings, the estimated chopped noise density
 and the clock logic's latch count. The chopped noise figures are estimates folded from a .noise run of a static
 phase, because ngspice has no periodic noise analysis. Every row of the second table is the project's own. Open
 items, with the figures of the rows that are not met, stand in signoff/pending.
