@@ -45,9 +45,10 @@ cload out mid 50p
 
 * operating point from the drive's phase-a levels, which reset holds at every corner, and the follower at vicm:
 * from 0 V on every node neither gmin nor source stepping found the drive's state, and the transient operating
-* point stopped with a time step too small at ss_cold and 0.2 V. Where both still fail, ngspice settles the
-* operating point in time with its sources ramped over 2 us, because without the ramp it stopped on a time step
-* too small at ff_cold once the pairs' drains were cascoded, and the post checks that the follower has settled.
+* point stopped with a time step too small at ss_cold and 0.2 V. Once the pairs' drains were cascoded, gmin and
+* source stepping failed at every corner and left the transient operating point a state from which it stopped
+* on a time step too small in some runs, so it now starts from these nodesets alone (optran 0 0 0), and the
+* post checks that the follower has settled.
 .nodeset v(xdut.xdrive.chop_inv)={vdd_dig} v(xdut.xdrive.chop_buf)=0
 + v(xdut.xdrive.shift_a)={vdd} v(xdut.xdrive.shift_b)=0 v(xdut.xdrive.stop_a)=0 v(xdut.xdrive.stop_b)={vdd}
 + v(xdut.xdrive.gate_a)={vdd} v(xdut.xdrive.gate_b)=0 v(xdut.xdrive.gate_a_n)=0 v(xdut.xdrive.gate_b_n)={vdd}
@@ -63,7 +64,7 @@ cload out mid 50p
 + v(inp)={vicm} v(out)={vicm} v(xdut.xcore.pair_inp)={vicm} v(xdut.xcore.pair_inn)={vicm}
 
 .control
-optran 1 1 1 10n 10u 2u
+optran 0 0 0 10n 10u 0
 save v(out) v(src) v(inp) v(chop) i(vin) v(xdut.xcore.dnl) v(xdut.xcore.dnr) v(xdut.xcore.dpl) v(xdut.xcore.dpr)
 * steps of 10 ns or more ended in "timestep too small" at chop edges
 tran 5n 10.6u 0 5n

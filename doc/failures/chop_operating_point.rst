@@ -76,3 +76,14 @@ Fix
   63.02 degrees and 8.26 dB from the operating point, so this run reads about 0.3 degrees high and 0.03 dB low.
   The runs that found their operating point by source stepping are unchanged. The ss_cold runs in phase a,
   which settled in time before as well, moved by at most 0.06 degrees and 0.012 dB.
+
+Cascoded pair drains
+  With the pairs' drains cascoded and the fold chopper's own gate nets in the drive, source stepping no longer
+  found the chopped follower's operating point. Through a transient operating point without a ramp, 30 of the
+  78 chop_follow runs stopped on a time step too small at tt and ff_cold (the sign-off run of the working tree
+  after commit 1bd3084), and with the sources ramped over 2 us, 4 of the 48 mismatch samples at tt still did
+  (the clean-clone run of .ci/run on commit aa5cf1a). chop_follow now goes straight to the transient operating
+  point from its nodesets, without gmin or source stepping and without a ramp (optran 0 0 0), which found the
+  operating point of a failing sample at once. chop_noise and fold_conductance ramp their sources over 2 us and
+  found it at every corner in that run. The gate-level follower (chop_follow_gates) found it with none of these
+  methods at tt, so its row stays open in signoff/pending.
