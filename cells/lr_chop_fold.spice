@@ -1,8 +1,8 @@
 * lr_chop_fold: fold chopper CH2, make-before-break between the fold nodes and the cascode sources
 .subckt lr_chop_fold vdd vss dnl dnr dpl dpr cpl cpr cnl cnr fold_a fold_b fold_an fold_bn
 
-* each path is on except in the other phase, so both paths conduct through the dead time and a fold node
-* never floats: a phase-a switch has its gate on phase b (pmos) or its complement (nmos)
+* the drive's fold nets swap the paths as the input chopper makes, with both paths on for 2 ns to 3 ns around
+* that edge, so a fold node never floats: a phase-a switch has its gate on fold_b (pmos) or fold_bn (nmos)
 
 * small switches, because the charge that the turning-on switches draw shifts every fold node the same
 * way until the others turn off, and the output stage turns that into a glitch of one sign at both edges
