@@ -8,6 +8,11 @@ laurel-rail chopped follower with the clock logic running
 .param vicm = {vdd/2}
 .param rsource = 1k
 
+* ngspice lowers the time-step tolerance trtol from 7 to 1 once XSPICE devices are present; 7, its default for an
+* analog deck, takes a fifth fewer time points, and at tt and mid-supply the figures moved by 25 nV of offset,
+* 0.8 pA of bias current and 6 uV of departure
+.option xtrtol=7
+
 * supplies and reference
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
@@ -66,11 +71,12 @@ cload out mid 50p
 .control
 optran 0 0 0 10n 10u 0
 save v(out) v(src) v(inp) v(chop) i(vin) v(xdut.xcore.dnl) v(xdut.xcore.dnr) v(xdut.xcore.dpl) v(xdut.xcore.dpr)
-* steps of 10 ns or more ended in "timestep too small" at chop edges
-tran 5n 10.6u 0 5n
+* steps of 10 ns or more ended in "timestep too small" at chop edges; the run stops 32 ns after the rising chop
+* edge at 10.428 us that closes the second whole period, which the post needs and no more
+tran 5n 10.46u 0 5n
 
 let t_end = time[length(time) - 1]
-if t_end < 10.599u
+if t_end < 10.459u
   echo "Error: the transient stopped at $&t_end s"
   quit 1
 end

@@ -8,6 +8,10 @@ laurel-rail chopped follower through power-up, a supply dip and chop_en low and 
 .param vicm = {vdd/2}
 .param vdip = 2.0
 
+* ngspice lowers the time-step tolerance trtol from 7 to 1 once XSPICE devices are present; 7, its default for an
+* analog deck, takes a fifth fewer time points, and at tt the three errors moved by 0.03 uV
+.option xtrtol=7
+
 * ramp from 0 V, dip to 2.0 V from 5 us to 7 us, back at 8 us; the logic supply is already up
 vdd vdd 0 pwl(0 0 1u {vdd} 4u {vdd} 5u {vdip} 7u {vdip} 8u {vdd})
 vdig vdd_dig 0 {vdd_dig}

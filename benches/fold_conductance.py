@@ -29,9 +29,11 @@ def control(gates):
     # a switch counts as on while its gate is past the middle of its own swing, and a fold node's overlap is the
     # longest time in which its phase-a and phase-b switches are both on, at either edge
     currents = " ".join(f"i(vforce_{net})" for net in FORCED)
+    # straight to the transient operating point, without source stepping, which failed at every corner and took
+    # most of the run again before each sweep; a sweep's operating point is found anew, since ngspice keeps none
     return "\n".join([
         ".control",
-        "optran 1 0 1 10n 10u 2u",
+        "optran 0 0 0 10n 10u 2u",
         "op",
         "let op_error_mv = abs(v(out) - v(src)) * 1e3",
         "print op_error_mv",

@@ -25,3 +25,14 @@ Fix
   folds the input-referred density down from the chop harmonics up to 100 MHz, rose from 11.2 nV/rtHz to
   18.4 nV/rtHz of folded noise at 10 Hz at ss_hot. chop_noise now drives inp through 1 Ohm, so its density is
   referred to the amplifier's own input, and the folded share read 11.2 nV/rtHz again.
+
+Static leakage at ff_hot
+  At ff_hot and 0.2 V the current still reads about -7 nA (the clean-clone run of .ci/run on commit aa5cf1a),
+  and nearly all of it is static. An operating point of lr_chop_in alone at ff, 125 C and 3.6 V, both inputs at
+  0.2 V and phase a held (a development deck that is not kept), draws 6.96 nA from each input, all of it
+  returning through vdd: the leakage of the PMOS switches and dummies into their wells, which sit at vdd, 3.4 V
+  above their diffusions. Two changes were tried on that deck. Gates clamped to 3.3 V in place of 3.6 V
+  gave 6.00 nA, so clamped levels alone do not meet 5 nA. Without the pair-side dummies it read 4.64 nA,
+  which leaves too little for the edges' share, and the dummies hold the pair gates' spikes. What is left is
+  less PMOS diffusion at the inputs, or wells that follow the input, which needs the wells' own junction to the
+  substrate in the model; the schematic's devices do not carry it.

@@ -87,3 +87,11 @@ Cascoded pair drains
   operating point of a failing sample at once. chop_noise and fold_conductance ramp their sources over 2 us and
   found it at every corner in that run. The gate-level follower (chop_follow_gates) found it with none of these
   methods at tt, so its row stays open in signoff/pending.
+
+  Three more tries on the gate-level follower at tt, in development decks on 2026-12-26 that are not kept: the
+  nodesets of chop_follow with a transient operating point without a ramp stopped on a time step too small at
+  ibias; with the KLU solver and a 5 us ramp the matrix went singular inside a resistor of the drive; with the
+  default solver and a 5 us ramp over 20 us the operating point was found, and with reset held to 2 us so that
+  the follower could settle before the first chop edge, the transient then stopped at 9.99 us on a time step
+  too small at a falling clock edge inside the logic, after 22 minutes. The committed deck keeps its source
+  stepping and stops at the operating point; chop_follow_gates_error stays open in signoff/pending.
