@@ -49,11 +49,12 @@ rload out mid 5k
 cload out mid 50p
 
 * operating point from the drive's phase-a levels, which reset holds at every corner, and the follower at vicm:
-* from 0 V on every node neither gmin nor source stepping found the drive's state, and the transient operating
-* point stopped with a time step too small at ss_cold and 0.2 V. Once the pairs' drains were cascoded, gmin and
-* source stepping failed at every corner and left the transient operating point a state from which it stopped
-* on a time step too small in some runs, so it now starts from these nodesets alone (optran 0 0 0), and the
-* post checks that the follower has settled.
+* from 0 V on every node neither gmin nor source stepping found the drive's state. From these nodesets source
+* stepping finds it at the hot corners, and elsewhere ngspice settles it in time with its sources ramped over
+* 2 us (optran), which stopped on a time step too small in 4 of 48 mismatch samples at tt while trtol was 1
+* (the clean-clone run of .ci/run on commit aa5cf1a). Straight to the transient operating point without a ramp,
+* it stopped so at ss_hot and 0.2 V and left the follower unsettled at ff_hot (on commit 264d33d). The post
+* checks that the follower has settled.
 .nodeset v(xdut.xdrive.chop_inv)={vdd_dig} v(xdut.xdrive.chop_buf)=0
 + v(xdut.xdrive.shift_a)={vdd} v(xdut.xdrive.shift_b)=0 v(xdut.xdrive.stop_a)=0 v(xdut.xdrive.stop_b)={vdd}
 + v(xdut.xdrive.gate_a)={vdd} v(xdut.xdrive.gate_b)=0 v(xdut.xdrive.gate_a_n)=0 v(xdut.xdrive.gate_b_n)={vdd}
@@ -69,7 +70,7 @@ cload out mid 50p
 + v(inp)={vicm} v(out)={vicm} v(xdut.xcore.pair_inp)={vicm} v(xdut.xcore.pair_inn)={vicm}
 
 .control
-optran 0 0 0 10n 10u 0
+optran 1 0 1 10n 10u 2u
 save v(out) v(src) v(inp) v(chop) i(vin) v(xdut.xcore.dnl) v(xdut.xcore.dnr) v(xdut.xcore.dpl) v(xdut.xcore.dpr)
 * steps of 10 ns or more ended in "timestep too small" at chop edges; the run stops 32 ns after the rising chop
 * edge at 10.428 us that closes the second whole period, which the post needs and no more
