@@ -24,16 +24,19 @@ def fold_switches(netlist):
     return chop.fold_switches(chop.variant_devices(text))
 
 
-def control(gates):
+def control(gates, stepping):
     # the overlap comes from a transient of the whole follower, with the choppers and their nets as the drive's load
     # a switch counts as on while its gate is past the middle of its own swing, and a fold node's overlap is the
     # longest time in which its phase-a and phase-b switches are both on, at either edge
     currents = " ".join(f"i(vforce_{net})" for net in FORCED)
-    # straight to the transient operating point, without source stepping, which failed at every corner and took
-    # most of the run again before each sweep; a sweep's operating point is found anew, since ngspice keeps none
+    # every sweep finds its operating point anew, since ngspice keeps none. Source stepping finds it within seconds
+    # at tt and the hot corners; at the cold ones it failed every time and took most of the run before each sweep
+    # (the sign-off run of the working tree after commit ebccc8d), so there the run goes straight to the transient
+    # operating point, which at tt and the hot corners made the run several times as long as source stepping did
+    # (the clean-clone run of .ci/run on commit 264d33d)
     return "\n".join([
         ".control",
-        "optran 0 0 0 10n 10u 2u",
+        "optran 1 0 1 10n 10u 2u" if stepping else "optran 0 0 0 10n 10u 2u",
         "op",
         "let op_error_mv = abs(v(out) - v(src)) * 1e3",
         "print op_error_mv",
@@ -114,8 +117,12 @@ def main():
     switches = fold_switches(netlist)
     gates = {gate for pair in switches.values() for gate, _ in pair}
     deck = run_dir / "fold_conductance.sp"
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise BenchFailure("SIGNOFF_TEMP is not set; the corners give it")
+    # the cold corners are the ones below 0 C
+    stepping = float(os.environ["SIGNOFF_TEMP"]) >= 0
     write_deck(deck, "laurel-rail output conductance of the fold nodes in phase a and the fold chopper's overlap",
-               header, netlist, bench_body(DECK, control(gates)), params)
+               header, netlist, bench_body(DECK, control(gates, stepping)), params)
     simulate(deck)
 
     times = overlap_times(run_dir / "fold_overlap.raw", switches)

@@ -3,8 +3,9 @@ laurel-rail chopped variant, output conductance of the fold nodes in phase a and
 .include cells/lr_core_chop.spice
 .include benches/reference.spice
 
-* gmin stepping never finds the chopper drive's state and is skipped; ngspice settles the operating point in time
-* with its sources ramped over 2 us (the optran command, without source stepping), and the bench checks the state
+* gmin stepping never finds the chopper drive's state and is skipped; where source stepping fails, and at the cold
+* corners without it, ngspice settles the operating point in time with its sources ramped over 2 us (the optran
+* command), and the bench checks the state
 .option gminsteps=0
 
 .param vdd = 3.3
