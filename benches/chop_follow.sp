@@ -72,9 +72,11 @@ cload out mid 50p
 .control
 optran 1 0 1 10n 10u 2u
 save v(out) v(src) v(inp) v(chop) i(vin) v(xdut.xcore.dnl) v(xdut.xcore.dnr) v(xdut.xcore.dpl) v(xdut.xcore.dpr)
-* steps of 10 ns or more ended in "timestep too small" at chop edges; the run stops 32 ns after the rising chop
-* edge at 10.428 us that closes the second whole period, which the post needs and no more
-tran 5n 10.46u 0 5n
+* steps of at most 10 ns: while trtol was 1, 10 ns steps ended in "timestep too small" at chop edges, and at
+* trtol 7 they gave the figures of 5 ns steps within 8 nV of offset, 6 pA of bias current and 1.2 uV of departure
+* at tt and mid-supply and at ss_cold and 0.2 V, with a sixth fewer time points; the run stops 32 ns after the
+* rising chop edge at 10.428 us that closes the second whole period, which the post needs and no more
+tran 5n 10.46u 0 10n
 
 let t_end = time[length(time) - 1]
 if t_end < 10.459u

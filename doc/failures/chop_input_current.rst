@@ -36,3 +36,15 @@ Static leakage at ff_hot
   which leaves too little for the edges' share, and the dummies hold the pair gates' spikes. What is left is
   less PMOS diffusion at the inputs, or wells that follow the input, which needs the wells' own junction to the
   substrate in the model; the schematic's devices do not carry it.
+
+Follower error near vdd
+  chopped_follower misses at vdd - 0.2 V: -24.8 uV at tt, -20.7 uV at ss_cold, -24.2 uV at ss_hot and -30.6 uV
+  at ff_hot against +-20 uV (the clean-clone run of .ci/run on commit 0101888). The mean of the two static
+  phases there is -4.6 uV to -7.1 uV and the input current, 1.9 nA to 2.9 nA, would move the output by +2 uV to
+  +3 uV through the 1 kOhm source, so about -15 uV to -23 uV comes from what the edges leave in the period
+  average: the output departs from its static level by 2.2 mV to 4.6 mV after an edge there, against 0.5 mV to
+  0.9 mV at mid-supply. The first cut read -25 uV to -60 uV there (the clean-clone run of .ci/run on commit
+  5640f55). Three changes bore on it: the 20 pF input capacitor; the 40 pF one, which took it from -41.8 uV to
+  10.4 uV at tt in the development runs above; and then CH2's own sloped gate nets with the fold nodes' new loads
+  and cascodes (chop_drive_fold_edges.rst), after which it reads as above. Which edge and which switch leave the
+  remainder near vdd is not yet separated.
