@@ -50,8 +50,9 @@ cload out mid 50p
 
 * operating point from the drive's phase-a levels, which reset holds at every corner, and the follower at vicm:
 * from 0 V on every node neither gmin nor source stepping found the drive's state. From these nodesets source
-* stepping finds it at the hot corners, and elsewhere ngspice settles it in time with its sources ramped over
-* 2 us (optran), which stopped on a time step too small in 4 of 48 mismatch samples at tt while trtol was 1
+* stepping finds it at tt, the hot corners and 39 of the 48 mismatch samples (the clean-clone run of .ci/run on
+* commit 0101888), and elsewhere ngspice settles it in time with its sources ramped over 2 us (optran), which
+* stopped on a time step too small in 4 of 48 mismatch samples at tt while trtol was 1
 * (the clean-clone run of .ci/run on commit aa5cf1a). Straight to the transient operating point without a ramp,
 * it stopped so at ss_hot and 0.2 V and left the follower unsettled at ff_hot (on commit 264d33d). The post
 * checks that the follower has settled.
@@ -72,11 +73,10 @@ cload out mid 50p
 .control
 optran 1 0 1 10n 10u 2u
 save v(out) v(src) v(inp) v(chop) i(vin) v(xdut.xcore.dnl) v(xdut.xcore.dnr) v(xdut.xcore.dpl) v(xdut.xcore.dpr)
-* steps of at most 10 ns: while trtol was 1, 10 ns steps ended in "timestep too small" at chop edges, and at
-* trtol 7 they gave the figures of 5 ns steps within 8 nV of offset, 6 pA of bias current and 1.2 uV of departure
-* at tt and mid-supply and at ss_cold and 0.2 V, with a sixth fewer time points; the run stops 32 ns after the
-* rising chop edge at 10.428 us that closes the second whole period, which the post needs and no more
-tran 5n 10.46u 0 10n
+* steps of 10 ns ended in "timestep too small" at a chop edge: in some runs while trtol was 1, and at trtol 7 at
+* ff_cold and 0.2 V through 100 Ohm (the clean-clone run of .ci/run on commit cce92a5); the run stops 32 ns after
+* the rising chop edge at 10.428 us that closes the second whole period, which the post needs and no more
+tran 5n 10.46u 0 5n
 
 let t_end = time[length(time) - 1]
 if t_end < 10.459u

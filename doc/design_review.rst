@@ -390,8 +390,8 @@ Review of the chopped variant on transistors
 The chopped variant on transistors was read with its cells, drive, logic, open items and the chop_follow
 waveforms of all 16 mismatch samples at tt and 0.2 V. Five faults were found. H4 was fixed first, and the
 others with the changes that "The chopped variant", subsection "After the first cut", of the architecture carries.
-The figures of their states come from the sign-off run of the working tree after commit 1bd3084 and the
-development runs named in the failure notes, and the README's results table holds the current ones.
+The figures of their states come from the clean-clone run of .ci/run on commit 0101888 and the development runs named in the failure notes, and the
+README's results table holds the current ones.
 
 .. list-table::
    :header-rows: 1
@@ -409,7 +409,7 @@ development runs named in the failure notes, and the README's results table hold
      - blocks chopped_offset and chop_noise_10hz
      - Fold nodes of at most 2.5 uS, static and overlap together, at their rest voltages: the pairs' drains on
        cascodes of their own, longer top sources and bottom mirror, summing cascodes at the rated lengths.
-     - chopped_offset and chop_noise_10hz are met. The fold nodes keep 8 uS to 17 uS, so chop_fold_conductance
+     - chopped_offset and chop_noise_10hz are met. The fold nodes keep 6 uS to 17 uS, so chop_fold_conductance
        and chop_static_offset (the fold_conductance and chop_follow benches) stay open in signoff/pending.
    * - H2
      - The input current is the channel charge of CH1 times the difference between the shares that return to
@@ -433,8 +433,10 @@ development runs named in the failure notes, and the README's results table hold
      - chop_follow starts from nodesets at the drive's phase-a levels and the follower at vicm, and its post
        measures only a settled follower. chop_loop ramps the sources of its transient operating point
        (Operating point of the chopped variant, in the failure notes).
-     - Every chopped row has a value at every corner, common mode and phase (the clean-clone run of .ci/run
-       on commit 5640f55). The chop_loop rows are met in all 30 runs.
+     - chop_follow finds its operating point in all 78 runs, by source stepping or from its nodesets by a
+       ramped transient one, and every chopped row has a value at every corner, common mode and phase except
+       the gate-level follower's, which finds none (chop_follow_gates_error in signoff/pending). The chop_loop
+       rows are met in all 30 runs.
    * - H5
      - With no mismatch the output jumps by about 4.5 mV for some 100 ns at every chop edge, through CH2's
        channel charge and overlap capacitance and the cascodes into the Miller capacitors.
@@ -477,8 +479,8 @@ were found. Each is fixed in the plan and covered as follows.
        static-phase noise estimate.
      - blocks the 10 Hz noise and the offset budget, unseen
      - No overlap beyond CH1's dead time, and its share counted in the fold-node budget.
-     - chop_fold_overlap (at most 5 ns, 2.3 ns to 3.1 ns) is met, the fold_conductance bench prints the
-       overlap's share (about 0.15 uS) and chop_noise its noise share beside the folded and unfolded ones.
+     - chop_fold_overlap (at most 5 ns, 2.2 ns to 3.0 ns) is met, the fold_conductance bench prints the
+       overlap's share (0.15 uS to 0.21 uS) and chop_noise its noise share beside the folded and unfolded ones.
        chop_fold_conductance stays open for its static part (signoff/pending).
    * - E4
      - At 3.6 V every inverter of the drive holds 3.6 V across its gate, and CH1 holds 3.4 V.
@@ -490,4 +492,4 @@ were found. Each is fixed in the plan and covered as follows.
      - CH2 keeps the fast edges that fail the excursion row, 56.6 mV at ff_hot.
      - fold devices leave saturation at an edge
      - CH2's gate edges sloped to a few nanoseconds, with the longer overlap counted in E3.
-     - chop_fold_excursion (at most 22 mV) and chop_edge_departure (at most 0.9 mV) are met at every corner.
+     - chop_fold_excursion (at most 17.4 mV) and chop_edge_departure (at most 0.94 mV) are met at every corner.

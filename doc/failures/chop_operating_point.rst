@@ -100,10 +100,14 @@ Transient operating point without a ramp
   Straight to the transient operating point without a ramp (optran 0 0 0), chop_follow stopped on a time step
   too small at ss_hot and 0.2 V, and at ff_hot at 0.2 V and mid-supply the follower's input current still moved
   by 7.5 pA and 30 pA over the microsecond before the first chop edge, so the post refused those runs (the
-  clean-clone run of .ci/run on commit 264d33d). Without ngspice's lowered time-step tolerance for XSPICE
-  devices the ff_hot run at 0.2 V found no operating point at all. At ff_hot the slow part is the floating
-  source of the idle NMOS boost pair and the diode node of the PMOS current switch's mirror, which a transient
-  operating point leaves off their leakage equilibrium, with a time constant of about 15 us. chop_follow now uses source stepping again
-  with the ramped transient operating point as its fallback, at trtol 7: source stepping finds a true operating
-  point at the hot corners, and the two tt samples at vdd/2 and vdd - 0.2 V that had failed while trtol was 1
-  found theirs in time (development runs on 2026-12-26 of the decks of that clean-clone run).
+  clean-clone run of .ci/run on commit 264d33d). At trtol 1, to which ngspice lowers the time-step tolerance
+  for XSPICE devices, the ff_hot run at 0.2 V found no operating point at all. At ff_hot the slow part is the
+  floating source of the idle NMOS boost pair and the diode node of the PMOS current switch's mirror, which a
+  transient operating point leaves off their leakage equilibrium, with a time constant of about 15 us.
+
+  chop_follow now uses source stepping again with the ramped transient operating point as its fallback, at
+  trtol 7. In development runs on 2026-12-26 of the decks of the run on 264d33d, this found the operating point
+  at ss_hot and 0.2 V, left the follower settled at ff_hot, and found it in the two tt samples at vdd/2 and
+  vdd - 0.2 V that had failed while trtol was 1. In the clean-clone run of .ci/run on commit 0101888 source
+  stepping found a true operating point at tt, the hot corners and 39 of the 48 mismatch samples, the ramped
+  transient one found the rest, and all 78 runs were settled.
