@@ -9,7 +9,7 @@ laurel-rail chopped follower with the clock logic running
 .param rsource = 1k
 
 * ngspice lowers the time-step tolerance trtol from 7 to 1 once XSPICE devices are present; 7, its default for an
-* analog deck, takes a fifth fewer time points, and at tt and mid-supply the figures moved by 25 nV of offset,
+* analog deck, takes a fifth fewer time points, and at tt and mid-supply (a development run on 2026-12-26) the figures moved by 25 nV of offset,
 * 0.8 pA of bias current and 6 uV of departure
 .option xtrtol=7
 

@@ -9,7 +9,7 @@ laurel-rail chopped follower through power-up, a supply dip and chop_en low and 
 .param vdip = 2.0
 
 * ngspice lowers the time-step tolerance trtol from 7 to 1 once XSPICE devices are present; 7, its default for an
-* analog deck, takes a fifth fewer time points, and at tt the three errors moved by 0.03 uV
+* analog deck, takes a fifth fewer time points, and at tt (a development run on 2026-12-26) the three errors moved by 0.03 uV
 .option xtrtol=7
 
 * ramp from 0 V, dip to 2.0 V from 5 us to 7 us, back at 8 us; the logic supply is already up
