@@ -13,12 +13,15 @@ from measure import MeasureError, rawfile  # noqa: E402
 from model import fit  # noqa: E402
 
 MODEL_NAME = "lr_amp_fit"
-STEP_END = 7e-6
 
+# steps of 0.5 ns at most: the ring after an edge has a period near 25 ns, and 5 ns steps cut its last peak
+# under the 1 mV band (doc/failures/model_step_time_step.rst); 450 ns between the edges lets the first settle
+STEP_END = 1e-6
+STEP_EDGES = {"t_rise": "100n", "t_fall": "550n"}
 STEP_CONTROL = """
 .control
 save v(src) v(out)
-tran 1n 7u 0 5n
+tran 0.1n 1u 0 0.5n
 write step.raw v(src) v(out)
 .endc
 """
@@ -142,12 +145,13 @@ def main():
     (run_dir / "transistors").mkdir(exist_ok=True)
     (run_dir / "model").mkdir(exist_ok=True)
     run(run_dir / "transistors", "step", "laurel-rail follower step, transistors", header, netlist, body,
-        {"vdd": vdd})
+        {"vdd": vdd, **STEP_EDGES})
     cells = re.compile(r"^\.include\s+\S*/cells/lr_(amp|core)\.spice$")
     model_body = [f".include {model}"] + [line for line in body if not cells.match(line)]
     if len(model_body) != len(body) - 1:
         raise BenchFailure("the step bench no longer includes lr_amp and lr_core from cells/")
-    run(run_dir / "model", "step", "laurel-rail follower step, model", header, netlist, model_body, {"vdd": vdd})
+    run(run_dir / "model", "step", "laurel-rail follower step, model", header, netlist, model_body,
+        {"vdd": vdd, **STEP_EDGES})
 
     transistor = settling(run_dir / "transistors" / "step.raw")
     behavioural = settling(run_dir / "model" / "step.raw")
