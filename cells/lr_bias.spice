@@ -18,12 +18,16 @@ xdtp vbtp vbtp vdd vdd sg13_hv_pmos w=13.6u l=2u ng=2
 xm4 vbtn vbp vdd vdd sg13_hv_pmos w=30u l=2u ng=4
 xdtn vbtn vbtn vss vss sg13_hv_nmos w=5u l=2u ng=1
 
-* cascode biases: 10 uA diodes whose vgs is the cascode vgs plus 0.25 V to 0.3 V at tt, the drain voltage
-* left for the source below; sized for the hot fast corner, where the cascodes run out first
+* cascode biases: diodes whose vgs is the cascode vgs plus 0.25 V to 0.3 V at tt, the drain voltage left for
+* the source below; sized for the hot fast corner, where the cascodes run out first
 xm5 vbcp vbn vss vss sg13_hv_nmos w=5u l=2u ng=1
 xdcp vbcp vbcp vdd vdd sg13_hv_pmos w=13u l=2u ng=1
-xm6 vbcn vbp vdd vdd sg13_hv_pmos w=30u l=2u ng=4
-xdcn vbcn vbcn vss vss sg13_hv_nmos w=3u l=2u ng=1
+
+* vbcn at 17.5 uA: the nmos cascodes' gates kick it while the output slews, and from a 10 uA diode it came back
+* slowly enough to leave a 1 mV tail on the follower's step. More current costs more of the loop's gain margin
+* (doc/failures/model_step_time_step.rst)
+xm6 vbcn vbp vdd vdd sg13_hv_pmos w=52.5u l=2u ng=7
+xdcn vbcn vbcn vss vss sg13_hv_nmos w=5.25u l=2u ng=1
 
 * switch references: a threshold plus about 0.45 V, so both pairs overlap at mid-supply at ss_cold and 3.0 V
 xm7 vswp vbn vss vss sg13_hv_nmos w=5u l=2u ng=1

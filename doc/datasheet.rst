@@ -111,7 +111,9 @@ the sources of the right-branch cascodes in lr_summing, and compensate the loop.
 
 **lr_bias.** An NMOS diode takes the reference current, and 10 uA legs derive the current-source biases (vbp,
 vbn), the cascode biases (vbcp, vbcn), the tail biases (vbtp, vbtn) and the switch references (vswp, vswn). Each
-cascode bias is a diode whose VGS is that of its cascode plus the drain voltage left for the source below it.
+cascode bias is a diode whose VGS is that of its cascode plus the drain voltage left for the source below it. The
+vbcn leg runs at 17.5 uA, so that vbcn recovers quickly from the kick that the NMOS cascodes' gates give it while
+the output slews.
 
 Chopped variant
 ---------------

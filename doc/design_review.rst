@@ -383,6 +383,11 @@ extracted leaves and a clean-clone run. Its findings and what became of them:
      - figures not all extracted
      - Drawing lr_bias, the chopped cells and both top cells follows.
      - chopped_layout in signoff/pending.
+   * - G6
+     - 5 ns steps cut a ring peak, which hid model_settling at 16.7 % (ff_cold, 0.5 ns steps).
+     - model row missed
+     - Steps of 0.5 ns, and vbcn from 17.5 uA, so the cascodes' slewing kick recovers sooner.
+     - model_settling met (doc/failures/model_step_time_step.rst).
 
 Review of the chopped variant on transistors
 --------------------------------------------

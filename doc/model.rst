@@ -84,7 +84,9 @@ writes no cache. The fitting code is model/fit.py.
 
 model_step then runs the follower step of benches/step.sp (1 V about mid-supply through 1 kOhm, 10 ns edges,
 5 kOhm and 50 pF to mid-supply) on the transistors and on the fitted model, and prints settle_error_pct, the
-larger of the two edges' differences of the 0.1 % settling time relative to the transistors. The fitted
+larger of the two edges' differences of the 0.1 % settling time relative to the transistors. The step runs at
+0.5 ns at most, because coarser steps cut the peaks of the ring after an edge that decide the 0.1 % settling
+time (doc/failures/model_step_time_step.rst). The fitted
 parameters of each corner are listed in doc/model_parameters.rst.
 
 The model's parameters come from the extracted leaves wherever the sign-off simulates them, and its figures

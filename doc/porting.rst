@@ -10,7 +10,7 @@ Each figure below names its record. The README results are the clean-clone CI ru
 on the schematic and on the extracted leaves (doc/crossings.rst and doc/crossings_extracted.rst,
 ``make crossings`` and ``make crossings-extracted``) and both settling studies (doc/settling_study.rst and
 doc/settling_study_extracted.rst, ``make settling-study`` and ``make settling-study-extracted``) were run on
-commit d122abb. The circuit has changed only in its comments since then. Figures from the design review
+commit d122abb. The circuit has changed since then, so these records are of that commit. Figures from the design review
 (doc/design_review.rst) come from development runs, which are not kept.
 
 Thick-oxide devices
