@@ -24,10 +24,11 @@ xm5 vbcp vbn vss vss sg13_hv_nmos w=5u l=2u ng=1
 xdcp vbcp vbcp vdd vdd sg13_hv_pmos w=13u l=2u ng=1
 
 * vbcn at 17.5 uA: the nmos cascodes' gates kick it while the output slews, and from a 10 uA diode it came back
-* slowly enough to leave a 1 mV tail on the follower's step. More current costs more of the loop's gain margin
-* (doc/failures/model_step_time_step.rst)
+* slowly enough to leave a 1 mV tail on the follower's step. More current costs more of the loop's gain margin.
+* The diode in two fingers keeps vbcn within 1 mV of its 10 uA value; one 5.25 um finger set it 2 mV lower at
+* ff_hot, which took the pmos pair's gate-drain voltage past its rating (doc/failures/model_step_time_step.rst)
 xm6 vbcn vbp vdd vdd sg13_hv_pmos w=52.5u l=2u ng=7
-xdcn vbcn vbcn vss vss sg13_hv_nmos w=5.25u l=2u ng=1
+xdcn vbcn vbcn vss vss sg13_hv_nmos w=5.25u l=2u ng=2
 
 * switch references: a threshold plus about 0.45 V, so both pairs overlap at mid-supply at ss_cold and 3.0 V
 xm7 vswp vbn vss vss sg13_hv_nmos w=5u l=2u ng=1

@@ -49,33 +49,40 @@ Fix
   model_step simulates its step at 0.5 ns at most, on the transistors and on the model, with the edges 100 ns
   and 550 ns into a 1 us run. That is about 2000 time points, against about 1500 at 5 ns over 7 us.
 
-  vbcn now comes from a 17.5 uA diode, with the diode and its mirror widened together so that vbcn keeps its
-  voltage. Its recovery after the slew is faster, and the falling edge no longer ends on a tail near the band.
-  lr_bias is a schematic, so no layout changed. The model is as it was, with its parameters fitted at each
-  corner as before.
+  vbcn now comes from a 17.5 uA diode of two 2.625 um fingers, with its mirror widened to match, so that vbcn
+  stays within 0.82 mV of its old voltage at every corner (operating points of lr_bias alone). Its recovery
+  after the slew is faster, and the falling edge no longer ends on a tail near the band. lr_bias is a
+  schematic, so no layout changed. The model is as it was, with its parameters fitted at each corner as before.
+
+  The first cut, commit f52b36b, had the diode as one 5.25 um finger. That set vbcn 2.1 mV lower at ff_hot, and
+  in the clean-clone run of .ci/run on that commit the plain amplifier's device_voltage_margin fell from 2.1 mV
+  to -0.59 mV at ff_hot: the PMOS pair's gate-to-drain voltage reached 3.3006 V at 17.01 us, as the step of
+  that bench drives the output from vdd to vss. With two fingers the margin reads 2.19 mV there again.
 
   =========  ==================  ==================  ==============
   corner     rise                fall                settle_error
   =========  ==================  ==================  ==============
-  tt         144.8 / 133.4 ns    162.4 / 156.4 ns    7.87 %
+  tt         144.8 / 133.4 ns    162.5 / 156.4 ns    7.89 %
   ss_cold    147.4 / 149.3 ns    182.5 / 178.7 ns    2.08 %
-  ss_hot     162.9 / 166.6 ns    207.1 / 205.8 ns    2.28 %
+  ss_hot     162.9 / 166.5 ns    207.2 / 205.8 ns    2.25 %
   ff_hot     135.9 / 130.0 ns    151.5 / 144.8 ns    4.44 %
   ff_cold    130.1 / 125.5 ns    137.5 / 128.2 ns    6.71 %
   =========  ==================  ==================  ==============
 
-  The figures come from ``signoff sim signoff/laurel_rail.toml model_step`` on the work tree of commit 2c64416
-  with the new lr_bias. From the same waveforms, the worst error over the corners is 10.9 %, 9.8 %, 8.1 %,
-  7.9 %, 7.9 %, 7.8 % and 7.8 % with the band at 0.7 mV, 0.8 mV, 0.9 mV, 1.0 mV, 1.1 mV, 1.25 mV and 1.4 mV, so
-  the agreement does not hang on one peak. Before the fix the same sweep gave 19.3 % at 0.7 mV and 16.1 % at
-  1.1 mV. Halving the step to 0.25 ns moved no transistor settling time by more than 0.3 %, and edges 4 us
-  apart in a 7 us run moved none by more than 1.9 %.
+  The figures come from ``signoff sim signoff/laurel_rail.toml model_step --corner C`` at each corner on the
+  work tree of commit f52b36b with the diode in two fingers. From the same waveforms, the worst error over the
+  corners is 10.9 %, 9.9 %, 8.2 %, 7.9 %, 7.9 %, 7.9 % and 7.8 % with the band at 0.7 mV, 0.8 mV, 0.9 mV,
+  1.0 mV, 1.1 mV, 1.25 mV and 1.4 mV, so the agreement does not hang on one peak. Before the fix the same sweep
+  gave 19.3 % at 0.7 mV and 16.1 % at 1.1 mV. On the first cut, whose settling times were within 0.1 ns of
+  these, halving the step to 0.25 ns moved no transistor settling time by more than 0.3 %, and edges 4 us apart
+  in a 7 us run moved none by more than 1.9 %.
 
   The stiffer vbcn costs gain margin, because its give at high frequency had damped the Miller loop through
-  gn. In ``signoff sim`` of loop and chop_loop at every corner on the same work tree, loop_gain_margin fell
-  from 7.21 dB to 6.57 dB and chop_loop_gain_margin from 7.05 dB to 6.40 dB, both at ff_cold and 0.2 V, against
-  6 dB. phase_margin went from 60.33 deg to 60.42 deg, summing_headroom stayed at 3.32 mV and
-  chop_edge_departure went from 0.939 mV to 0.934 mV.
+  gn. In ``signoff sim`` of loop and chop_loop at every corner on the first cut, loop_gain_margin fell from
+  7.21 dB to 6.57 dB and chop_loop_gain_margin from 7.05 dB to 6.40 dB, both at ff_cold and 0.2 V, against
+  6 dB, phase_margin went from 60.33 deg to 60.42 deg and chop_edge_departure from 0.939 mV to 0.934 mV. With
+  the diode in two fingers, ``signoff sim`` at ff_cold gives 6.57 dB, 6.40 dB and 60.42 deg, and
+  summing_headroom at ff_hot, its worst corner, reads 3.33 mV against 3.32 mV before.
 
 Attempts
   Each attempt ran model_step at 0.5 ns with the edges 600 ns apart, on the netlists of the 0.5 ns run above
