@@ -913,7 +913,9 @@ Matching
 
 doc/mirror_relation.rst sets the first-order mismatch relation's prediction for every mirror of the summing and
 class-AB paths, and for the offset at each common mode, beside the sigma of 50 fixed-seed mismatch samples, and
-explains each difference larger than the spread of a 50-sample sigma.
+explains each difference larger than the spread of a 50-sample sigma. That record is of commit 1faee9b, before the
+summing circuit was resized. On commit 6e00750 its generator stops, because the extracted offset sigma at 0.2 V
+comes out at 0.75 times the relation, outside that spread, and no reason for it is written yet (signoff/pending).
 
 Behavioural model
 -----------------
@@ -930,4 +932,6 @@ Distortion
 
 THD of the follower at 1 kHz, for a sine from 0.2 V to vdd - 0.2 V into 5 kOhm and 50 pF, is a model record at
 every corner (doc/distortion_model.rst) with the transistors' figure at tt beside it
-(doc/distortion_transistors.rst). doc/model.rst says where the two differ and why.
+(doc/distortion_transistors.rst). doc/model.rst says where the two differ and why. Both records are without
+mismatch. With mismatch, the offset step at each pair hand-over sets the distortion of a signal that crosses a
+hand-over, which is then far worse than these records, and the model, with one offset, does not show it.

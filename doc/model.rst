@@ -140,10 +140,13 @@ Distortion
 ``make distortion-model`` runs the follower of model/thd.sp (a 1 kHz sine from 0.2 V to vdd - 0.2 V through
 1 kOhm, 5 kOhm and 50 pF to mid-supply) on the model at every corner and writes doc/distortion_model.rst.
 ``make distortion-transistors`` runs the same deck on the extracted leaves at tt, outside CI, and writes
-doc/distortion_transistors.rst. Both records state their runs.
+doc/distortion_transistors.rst. Both records state their runs. Both records are without mismatch. With mismatch,
+the offset step at each pair hand-over sets the distortion of a signal that crosses a hand-over, which is then far
+worse than these records, and the model, with one offset, does not show it.
 
 The model and the transistors agree on the second and third harmonics at tt. The transistors show more of the
-higher harmonics (4 to 10), which the model lacks. A dc sweep of the follower's error at tt (input from 0.2 V to
+higher harmonics, -111.5 dBc for harmonics 4 to 10 together against the model's -116.4 dBc (the root sum of
+squares of each record's figures at tt). A dc sweep of the follower's error at tt (input from 0.2 V to
 3.1 V, 5 kOhm to mid-supply, run outside CI on 2026-12-25) shows why: the transistors' error steps by about 16 uV
 in the lower hand-over near 1.0 V and by about 11 uV in the upper one near 2.1 V, because the systematic offset
 moves from one pair to the other there. The model holds one offset for every common mode, so its error is
@@ -151,4 +154,5 @@ smooth, and such steps are what the higher harmonics are made of.
 
 A first rail model clipped the output softly near each rail. Its clip cut the loop gain at every frequency, not
 only at low frequency, and the model's third harmonic at tt came out 12 dB above the transistors' (-101.3 dBc
-against -113.1 dBc, THD -98.5 dB against -103.6 dB). The integrator's leak replaced it.
+against -113.1 dBc, THD -98.5 dB against -103.6 dB, in development runs before commit 37ee0aa, which are not
+kept). The integrator's leak replaced it.
