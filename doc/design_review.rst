@@ -227,8 +227,8 @@ the extracted leaves.
        back on the current cells.
    * - F4
      - The falling edge of the 1 V follower step ends its slew with an undershoot (-2.6 mV at tt in the first
-       cut). The step bench now measures it: 5.8 mV at tt on the extracted core in the run that README.md
-       names.
+       cut). The step bench now measures it: 5.8 mV at tt on the extracted core in the clean-clone run of
+       .ci/run on commit 33c461d, and 0 mV in that on commit 954e7ab.
      - settling sits near a jump
      - While the NMOS pair slews, the left branch keeps about 8 uA, and the floating copy's NMOS (xfn), whose
        gate stays at vabn while fl_bot falls, demands more. It went into triode and let fl_top fall onto
@@ -472,7 +472,7 @@ were found. Each is fixed in the plan and covered as follows.
      - The fold nodes keep vdd - 0.25 V and 0.3 V, the loads get length at unchanged overdrive, and only the
        pairs' drains are cascoded, with gates toward the far rail.
      - summing_headroom, the loop rows of both variants and every plain row are met. ugf_flatness, a stretch
-       row, reads up to 21.8 % (signoff/pending, crossing_ugf_flatness).
+       row, reads up to 22.1 % in the README results (signoff/pending, crossing_ugf_flatness).
    * - E2
      - Slow CH1 edges leave the 1 kOhm side's share on the pair gate, about 46 nA at a 5 ns edge.
      - blocks the bias current and chopped_follower near vdd

@@ -6,7 +6,7 @@ capacitor of the kit (cap_cmim), with no resistor. Three parts of the design fol
 the architecture: the choice of devices and lengths, the headroom of the stacks at the corners where thresholds
 are highest and lowest, and the compensation, which was set on the extracted layout.
 
-Each figure below names its record. The README results are the clean-clone CI run on commit 33c461d. The crossings
+Each figure below names its record. The README results are the clean-clone CI run on commit 954e7ab. The crossings
 on the schematic and on the extracted leaves (doc/crossings.rst and doc/crossings_extracted.rst,
 ``make crossings`` and ``make crossings-extracted``) and both settling studies (doc/settling_study.rst and
 doc/settling_study_extracted.rst, ``make settling-study`` and ``make settling-study-extracted``) were run on
@@ -79,14 +79,14 @@ bench prints both centres at every corner of the sign-off as it checks start-up 
 **Class-AB stacks.** Each stack in lr_classab is two diode-connected replicas (an output device over 33 and a
 control transistor over 1.5) above a 10 uA source, so two VGS at their largest and a saturation voltage must fit
 under 3.0 V. No row reads the stack sources directly. A starved stack lowers the output quiescent current, which
-quiescent_current_corners prints at every corner, 362 uA to 443 uA in the README results.
+quiescent_current_corners prints at every corner, 361 uA to 433 uA in the README results.
 
 **Summing circuit.** Each output gate must sit above its summing source and cascode by their saturation voltages
 and a margin. On the slow process at -40 C the output gates sit a high threshold away from the rails, so the
 summing stacks have room to spare, 62.7 mV to 67.2 mV of VDS - VDSAT at ss_cold_high (ss, 3.6 V, -40 C,
 doc/crossings_extracted.rst). The summing stacks bind at 125 C. The sources run at 0.25 V of overdrive at tt and
 the cascodes near 0.12 V (case R6 of doc/design_review.rst), and the cascode bias diodes (xdcp, xdcn) are sized
-for the fast hot corner. The summing_headroom row reads 9.77 mV at worst, at ff_hot with the input at vdd - 0.2 V
+for the fast hot corner. The summing_headroom row reads 3.33 mV at worst, at ff_hot with the input at 0.2 V
 (README results), and 8.54 mV at the ss_hot_high crossing on the extracted leaves (ss, 3.6 V, 125 C).
 doc/failures/cascode_headroom_ff_hot.rst records how the first bias left a cascode out of saturation there.
 
@@ -136,15 +136,17 @@ inside the window, and both read 6.12 pF in the README results.
 
 The Miller loop through gn and cn can ring while the phase margin still reads high
 (doc/failures/miller_loop_resonance.rst), and the gain margin is the tightest margin of the loop. With the wiring
-and the smaller capacitors, loop_gain_margin reads 6.42 dB at worst (ff_cold, input at 0.2 V) on the extracted
-leaves and core_gain_margin 6.36 dB on the whole drawn core, against the 6 dB of the project's row. The phase
-margin is 65.0 degrees at worst (README results).
+and the smaller capacitors, and with the stiffer vbcn of a 17.5 uA leg (doc/failures/model_step_time_step.rst),
+loop_gain_margin reads 6.57 dB at worst (ff_cold, input at 0.2 V) on the extracted leaves and core_gain_margin
+6.51 dB on the whole drawn core, against the 6 dB of the project's row. The phase margin is 60.4 degrees at worst,
+at ff_cold with the input at vdd - 0.2 V (README results).
 
-The wiring also widened the spread of the unity-gain frequency over the common mode. The ugf_flatness stretch row
-reads 18.95 % at worst (ff_hot) in the README results against its 20 %. Among the crossings it reads 20.48 % at
-ss_hot_high and 20.79 % at ff_hot_slowcap on the extracted leaves, against 16.47 % and 16.56 % at the same
-crossings on the schematic (doc/crossings.rst). The lowest frequency is the plateau near vss, where the PMOS pair
-and its 1:1 boost work alone. Both crossings stand in signoff/pending.
+The wiring also widened the spread of the unity-gain frequency over the common mode, and the later change of the
+fold nodes (longer loads, cascoded pair drains) widened it further. The ugf_flatness stretch row reads 22.11 % at
+worst (ss_hot) in the README results against its 20 %, a miss that signoff/pending holds. Among the crossings of
+commit d122abb it reads 20.48 % at ss_hot_high and 20.79 % at ff_hot_slowcap on the extracted leaves, against
+16.47 % and 16.56 % at the same crossings on the schematic (doc/crossings.rst). The lowest frequency is the plateau
+near vss, where the PMOS pair and its 1:1 boost work alone. Both crossings stand in signoff/pending.
 
 Porting to another kit
 ----------------------
