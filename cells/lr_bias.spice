@@ -25,8 +25,10 @@ xdcp vbcp vbcp vdd vdd sg13_hv_pmos w=13u l=2u ng=1
 
 * vbcn at 17.5 uA: the nmos cascodes' gates kick it while the output slews, and from a 10 uA diode it came back
 * slowly enough to leave a 1 mV tail on the follower's step. More current costs more of the loop's gain margin.
-* The diode in two fingers keeps vbcn within 1 mV of its 10 uA value; one 5.25 um finger set it 2 mV lower at
-* ff_hot, which took the pmos pair's gate-drain voltage past its rating (doc/failures/model_step_time_step.rst)
+* Mirror and diode are 1.75 times the 10 uA leg (30u/4, 3u/1) at the same current per width. The mirror keeps its
+* 7.5 um fingers, and the diode takes two 2.625 um fingers, near the old 3 um one, because its VGS follows finger
+* width too: they keep vbcn within 1 mV of its 10 uA value, where one 5.25 um finger set it 2 mV lower at ff_hot
+* and took the pmos pair's gate-drain voltage past its rating (doc/failures/model_step_time_step.rst)
 xm6 vbcn vbp vdd vdd sg13_hv_pmos w=52.5u l=2u ng=7
 xdcn vbcn vbcn vss vss sg13_hv_nmos w=5.25u l=2u ng=2
 

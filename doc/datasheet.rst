@@ -113,7 +113,8 @@ the sources of the right-branch cascodes in lr_summing, and compensate the loop.
 vbn), the cascode biases (vbcp, vbcn), the tail biases (vbtp, vbtn) and the switch references (vswp, vswn). Each
 cascode bias is a diode whose VGS is that of its cascode plus the drain voltage left for the source below it. The
 vbcn leg runs at 17.5 uA, so that vbcn recovers quickly from the kick that the NMOS cascodes' gates give it while
-the output slews, with its diode in two fingers so that vbcn stays within 1 mV of its voltage at 10 uA.
+the output slews, with its diode in two fingers so that vbcn stays within 1 mV of its voltage at 10 uA (operating
+points of the schematic of lr_bias alone at each corner, doc/failures/model_step_time_step.rst).
 
 Chopped variant
 ---------------

@@ -56,8 +56,9 @@ def distortion_rows():
         if not found or any(fields[1] == "failed" for fields in found):
             sys.exit(f"doc/{record} holds no complete table of corners")
         worst = max(found, key=lambda fields: float(fields[1]))
-        rows.append([f"THD of the follower at 1 kHz, 0.2 V to vdd - 0.2 V, 5 kOhm and 50 pF, no mismatch ({record})", "none",
-                     worst[1], "dB", worst[0], f"{len(found)} corner{'s' if len(found) > 1 else ''}", source])
+        row = f"THD of the follower at 1 kHz, 0.2 V to vdd - 0.2 V, 5 kOhm and 50 pF, no mismatch ({record})"
+        rows.append([row, "none", worst[1], "dB", worst[0], f"{len(found)} corner{'s' if len(found) > 1 else ''}",
+                     source])
     lines = [".. list-table:: Records outside CI", "   :header-rows: 1", "",
              "   * - Row", "     - Limit", "     - Worst", "     - Unit", "     - Where", "     - Runs",
              "     - Source"]

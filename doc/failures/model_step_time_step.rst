@@ -49,15 +49,19 @@ Fix
   model_step simulates its step at 0.5 ns at most, on the transistors and on the model, with the edges 100 ns
   and 550 ns into a 1 us run. That is about 2000 time points, against about 1500 at 5 ns over 7 us.
 
-  vbcn now comes from a 17.5 uA diode of two 2.625 um fingers, with its mirror widened to match, so that vbcn
-  stays within 0.82 mV of its old voltage at every corner (operating points of lr_bias alone). Its recovery
-  after the slew is faster, and the falling edge no longer ends on a tail near the band. lr_bias is a
-  schematic, so no layout changed. The model is as it was, with its parameters fitted at each corner as before.
+  vbcn now comes from a 17.5 uA diode of two 2.625 um fingers, near the old diode's 3 um finger and at its
+  current per width, with its mirror widened to match, so that vbcn stays within 0.82 mV of its old voltage at
+  every corner (operating points of the schematic of lr_bias alone, development runs on 2026-12-27). Its recovery
+  after the slew is faster, and the falling edge no longer ends on a tail near the band. lr_bias is a schematic,
+  so no layout changed. The model is as it was, with its parameters fitted at each corner as before.
 
-  The first cut, commit f52b36b, had the diode as one 5.25 um finger. That set vbcn 2.1 mV lower at ff_hot, and
-  in the clean-clone run of .ci/run on that commit the plain amplifier's device_voltage_margin fell from 2.1 mV
-  to -0.59 mV at ff_hot: the PMOS pair's gate-to-drain voltage reached 3.3006 V at 17.01 us, as the step of
-  that bench drives the output from vdd to vss. With two fingers the margin reads 2.19 mV there again.
+  The first cut, commit f52b36b, had the diode as one 5.25 um finger. That set vbcn 2.0 mV lower at ff_hot in
+  the same operating points of lr_bias alone, and in the clean-clone run of .ci/run on that commit the plain
+  amplifier's device_voltage_margin fell from 2.1 mV (the clean-clone run on commit 0101888) to -0.59 mV at
+  ff_hot: the PMOS pair's gate-to-drain voltage reached 3.3006 V at 17.01 us, as the step of that bench drives
+  the output from vdd to vss. With two fingers the margin reads 2.19 mV there again, in
+  ``signoff sim signoff/laurel_rail.toml device_voltage --corner ff_hot`` on the work tree and in the
+  clean-clone run of .ci/run on commit 954e7ab, both on the extracted leaves with the schematic of lr_bias.
 
   =========  ==================  ==================  ==============
   corner     rise                fall                settle_error
