@@ -25,7 +25,7 @@ JOBS = 3
 VDD = kit.CORNERS["tt"][1]
 COMMON_MODES = (("0.2 V", 0.2, "0.2"), ("mid-supply", VDD / 2, "vdd/2"), ("vdd - 0.2 V", VDD - 0.2, "vdd-0.2"))
 MID = 1
-TYPICAL = ("ids", "vgs", "vds", "vsb", "gm", "gds", "gmb", "w", "l")
+TYPICAL = ("ids", "vgs", "vds", "vsb", "gm", "gds", "gmb", "w", "l", "nf")
 SAMPLED = ("ids", "vgs", "vds", "vsb")
 INPUTS = ("cells", "layout", "measure", "benches/offset.sp", "benches/op_check.py", "benches/reference.spice",
           "signoff/laurel_rail.toml", "signoff/laurel_rail.limits.toml")
@@ -60,6 +60,27 @@ REASONS = {
         "The ratio therefore carries xfp against xcp and the left-branch current from the top source, the "
         "pair-current copy and the bottom mirror."),
 }
+
+
+# the kit draws the width and length of each instance once, whatever its gate area, so a device drawn as single-finger
+# instances averages its length draws over its fingers
+PER_INSTANCE = (
+    f"The kit draws the width and length of each instance once, with a sigma of {sizing.SIGMA_L * 1e9:.0f} nm each "
+    "for sg13_hv_nmos and sg13_hv_pmos, whatever the instance's gate area; only the threshold and current-factor "
+    "draws scale with the area. The relation's length term is that of one draw a device, as in the schematic, which "
+    "holds one instance a device. The extracted leaves of the offset run hold one instance a finger, each with its "
+    "own draw, so there the length term of a device of n fingers falls by the square root of n. This sets the "
+    "extracted offset below the relation where the 0.5 um PMOS pairs work.")
+# an extracted offset row outside the spread, with what sets its length term
+OFFSET_REASONS = {
+    ("extracted", "0.2 V"): (
+        "The NMOS pairs are off, and the PMOS main and boost pairs, 0.5 um long in 16 fingers each, give the "
+        "largest length terms of the relation."),
+    ("extracted", "mid-supply"): (
+        "The PMOS main pair, 0.5 um long in 16 fingers, gives the largest length term of the relation, and the NMOS "
+        "main pair, 1 um long, about half as much."),
+}
+LEAVES = ("lr_input", "lr_summing", "lr_classab", "lr_output")
 
 
 def device(block, name):
@@ -114,8 +135,10 @@ def sigma(values):
     return float(np.std(values, ddof=1))
 
 
-def predicted_offset(values):
-    """The offset sigma of the input pairs and the offset mirrors, as the mirror sizing table computes it."""
+def predicted_offset(values, fingers=False):
+    """The offset sigma of the input pairs and the offset mirrors, as the mirror sizing table computes it.
+
+    With fingers, each device's length term is taken over its fingers, as single-finger instances draw it."""
     gm_in = sum(values[(f"xdut.xcore.xin.{name}", "gm")] for name in ("xn2", "xnb2", "xp2", "xpb2"))
     total = 0.0
     for _, block, first, second, kind in sizing.PAIRS:
@@ -123,7 +146,8 @@ def predicted_offset(values):
         area = values[(a, "w")] * values[(a, "l")] * 1e12
         veff = 2 * abs(values[(b, "ids")]) / values[(b, "gm")]
         threshold = 2 * sizing.A_VT[kind] ** 2 / area
-        factor = 2 * sizing.A_BETA[kind] ** 2 / area + 2 * (sizing.SIGMA_L / values[(a, "l")]) ** 2
+        draws = (1 / values[(a, "nf")] + 1 / values[(b, "nf")]) if fingers else 2
+        factor = 2 * sizing.A_BETA[kind] ** 2 / area + draws * (sizing.SIGMA_L / values[(a, "l")]) ** 2
         total += (values[(b, "gm")] / gm_in) ** 2 * (threshold + (veff / 2) ** 2 * factor)
     for _, block, first, second, kind, moves in sizing.MIRRORS:
         if moves != "offset":
@@ -131,8 +155,12 @@ def predicted_offset(values):
         a, b = device(block, first), device(block, second)
         current = abs(values[(b, "ids")])
         veff = 2 * current / values[(b, "gm")]
-        relative = sizing.sigma_mirror(kind, values[(a, "w")], values[(a, "l")], values[(b, "w")], values[(b, "l")],
-                                       veff)[3]
+        vt, beta, length, relative = sizing.sigma_mirror(kind, values[(a, "w")], values[(a, "l")], values[(b, "w")],
+                                                         values[(b, "l")], veff)
+        if fingers:
+            length = sizing.SIGMA_L * math.sqrt(1 / (values[(a, "l")] ** 2 * values[(a, "nf")])
+                                                + 1 / (values[(b, "l")] ** 2 * values[(b, "nf")]))
+            relative = math.sqrt(vt ** 2 + beta ** 2 + length ** 2)
         total += (relative * current / gm_in) ** 2
     return math.sqrt(total)
 
@@ -171,6 +199,13 @@ def extracted_offset():
                 sigmas[match[1]] = float(row["value"])
     if sorted(sigmas) != sorted(expression for _, _, expression in COMMON_MODES):
         sys.exit(f"mirror_relation: {OFFSET_RUN}/spec/values.csv gave offset sigmas at {sorted(sigmas)}")
+    # the extracted leaves of the run hold one instance a finger
+    for leaf in LEAVES:
+        devices = [line for line in (OFFSET_RUN / "netlists" / f"{leaf}.spice").read_text().splitlines()
+                   if re.search(r"\bsg13_hv_[np]mos\b", line)]
+        if not devices or any(re.search(r"\b(?:ng|nf|m)=(?!1\b)", line, re.I) for line in devices):
+            sys.exit(f"mirror_relation: {OFFSET_RUN}/netlists/{leaf}.spice does not hold MOS devices of one finger "
+                     "an instance")
     return " ".join(command[:-2]), sigmas
 
 
@@ -241,6 +276,7 @@ def main():
 
     # offset
     offset_rows = []
+    offset_outside = []
     for point, (label, _, expression) in enumerate(COMMON_MODES):
         relation = predicted_offset(typical[point]) * 1e3
         schematic = sigma([runs[seed][point]["vos"] for seed in SEEDS]) * 1e3
@@ -249,9 +285,18 @@ def main():
                             verdict(schematic / relation), f"{drawn:.2f}", f"{drawn / relation:.2f}",
                             verdict(drawn / relation)])
         for source, value in (("schematic", schematic), ("extracted", drawn)):
-            if verdict(value / relation) == "outside":
+            if verdict(value / relation) == "within":
+                continue
+            if (source, label) not in OFFSET_REASONS:
                 sys.exit(f"mirror_relation: the {source} offset sigma at {label} is {value / relation:.2f} times "
                          "the relation, outside the spread, and has no written reason")
+            # the written reason stands only where the relation with its length term over the fingers holds
+            fingered = predicted_offset(typical[point], fingers=True) * 1e3
+            if source != "extracted" or verdict(value / fingered) == "outside":
+                sys.exit(f"mirror_relation: the {source} offset sigma at {label} is {value / relation:.2f} times "
+                         f"the relation and {value / fingered:.2f} times the relation over each device's fingers, "
+                         "so its written reason does not hold")
+            offset_outside.append((source, label, value, relation, fingered))
 
     changed = f", with uncommitted changes to {', '.join(changes)}" if changes else ""
     out = ["Mirror relation against mismatch runs", "======================================", ""]
@@ -310,6 +355,14 @@ def main():
     header = ["common mode", "relation mV", "schematic mV", "ratio", "spread", "extracted mV", "ratio", "spread"]
     widths = [11, 11, 12, 5, 7, 12, 5, 7]
     out += simple_table(header, offset_rows, widths, "<>>><>><")
+    if offset_outside:
+        out += ["Offset rows outside the spread", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", ""]
+        out += paragraph(PER_INSTANCE)
+        for source, label, value, relation, fingered in offset_outside:
+            out += paragraph(f"For the {source} offset at {label}, the run gives {value:.2f} mV against "
+                             f"{relation:.2f} mV. {OFFSET_REASONS[(source, label)]} With each device's length term "
+                             f"taken over its fingers, the relation gives {fingered:.2f} mV, and the run is "
+                             f"{value / fingered:.2f} times that, within the spread.")
     print("\n".join(out).rstrip())
 
 
