@@ -914,9 +914,8 @@ Matching
 
 doc/mirror_relation.rst sets the first-order mismatch relation's prediction for every mirror of the summing and
 class-AB paths, and for the offset at each common mode, beside the sigma of 50 fixed-seed mismatch samples, and
-explains each difference larger than the spread of a 50-sample sigma. That record is of commit 1faee9b, before the
-summing circuit was resized. On commit 6e00750 its generator stops, because the extracted offset sigma at 0.2 V
-comes out at 0.75 times the relation, outside that spread, and no reason for it is written yet (signoff/pending).
+gives a reason for each difference larger than the spread of a 50-sample sigma. The equal-VGS figure of its pmos
+output to replica row is outside that spread as well, and no reason for that is written.
 
 Behavioural model
 -----------------

@@ -388,6 +388,12 @@ extracted leaves and a clean-clone run. Its findings and what became of them:
      - model row missed
      - Steps of 0.5 ns, and vbcn from 17.5 uA, so the cascodes' slewing kick recovers sooner.
      - model_settling met (doc/failures/model_step_time_step.rst).
+   * - G7
+     - Extracted offset below the mismatch relation's spread at 0.2 V and mid-supply stopped the record.
+     - record missing
+     - Length is drawn once an instance, and extracted leaves hold one a finger: a written reason, checked
+       against the relation over fingers.
+     - doc/mirror_relation.rst.
 
 Review of the chopped variant on transistors
 --------------------------------------------
