@@ -1,12 +1,20 @@
 #!/usr/bin/env python3
 import os
 import sys
+import tempfile
 
 kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path += [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+# the kit's PCell library writes its preprocessed modules into the temporary folder under fixed names and removes
+# them after import, so two builds at once (the fault builds) can remove each other's files; each import gets a
+# folder of its own
+with tempfile.TemporaryDirectory(prefix="lr_core_pycells_") as pycells:
+    tempfile.tempdir = pycells
+    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+    tempfile.tempdir = None
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
