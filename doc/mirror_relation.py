@@ -11,6 +11,7 @@ import re
 import subprocess
 import sys
 import textwrap
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -81,6 +82,7 @@ OFFSET_REASONS = {
         "main pair, 1 um long, about half as much."),
 }
 LEAVES = ("lr_input", "lr_summing", "lr_classab", "lr_output")
+MOS = re.compile(r"^x\S*\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+sg13_hv_([np])mos\b(.*)$", re.I)
 
 
 def device(block, name):
@@ -199,14 +201,35 @@ def extracted_offset():
                 sigmas[match[1]] = float(row["value"])
     if sorted(sigmas) != sorted(expression for _, _, expression in COMMON_MODES):
         sys.exit(f"mirror_relation: {OFFSET_RUN}/spec/values.csv gave offset sigmas at {sorted(sigmas)}")
-    # the extracted leaves of the run hold one instance a finger
+    # the extracted leaves of the run hold each schematic device of n fingers as n instances of one finger
     for leaf in LEAVES:
-        devices = [line for line in (OFFSET_RUN / "netlists" / f"{leaf}.spice").read_text().splitlines()
-                   if re.search(r"\bsg13_hv_[np]mos\b", line)]
-        if not devices or any(re.search(r"\b(?:ng|nf|m)=(?!1\b)", line, re.I) for line in devices):
-            sys.exit(f"mirror_relation: {OFFSET_RUN}/netlists/{leaf}.spice does not hold MOS devices of one finger "
-                     "an instance")
+        extracted = OFFSET_RUN / "netlists" / f"{leaf}.spice"
+        text = extracted.read_text()
+        if re.search(r"\b(?:ng|nf)=(?!1\b)", text, re.I):
+            sys.exit(f"mirror_relation: {extracted} holds an instance of more than one finger")
+        if not fingers(extracted) or fingers(extracted) != fingers(kit.ROOT / "cells" / f"{leaf}.spice"):
+            sys.exit(f"mirror_relation: the fingers of {extracted} are not those of cells/{leaf}.spice")
     return " ".join(command[:-2]), sigmas
+
+
+def fingers(path):
+    """(type, length, finger width) of every MOS finger of a netlist, counted; a dummy (drain and source on one
+    net) carries no current and is left out."""
+    counts = Counter()
+    for line in path.read_text().splitlines():
+        if not (match := MOS.match(line)):
+            if re.search(r"\bsg13_hv_[np]mos\b", line) and not line.startswith("*"):
+                sys.exit(f"mirror_relation: {path}: unparsed device line: {line}")
+            continue
+        if match[1] == match[2]:
+            continue
+        params = {key.lower(): value for key, value in re.findall(r"(\w+)=(\S+)", match[4])}
+        if not all(re.fullmatch(r"[\d.]+u", params.get(key, "")) for key in ("w", "l")) or params.get("m", "1") != "1":
+            sys.exit(f"mirror_relation: {path}: unparsed device line: {line}")
+        count = int(params.get("ng", "1"))
+        width = float(params["w"][:-1]) / count
+        counts[(match[3].lower(), float(params["l"][:-1]), round(width, 4))] += count
+    return counts
 
 
 def verdict(ratio):

@@ -4,9 +4,8 @@ Layout builds at once remove each other's PCell modules
 Symptom
   In the clean-clone run of .ci/run on commit e48404c, the build of the fault replica_half_width (``make gds
   model`` in a copy of its own) stopped while layout/lr_core.py imported the kit's PCell library, with
-  FileNotFoundError for /tmp/SVaricap_code_pre.py, and the faults section failed; the other faults passed.
-  The import only fails this way while another import runs. In development runs of three layout builds at once, which are not kept, the
-  same error came in 3 of 5 rounds.
+  FileNotFoundError for /tmp/SVaricap_code_pre.py, and the faults section failed; the other faults passed. In
+  development runs of three layout builds at once, which are not kept, the same error came in 3 of 5 rounds.
 
 Cause
   On import, sg13g2_pycell_lib writes each preprocessed module into the temporary folder under a fixed name,
